@@ -1,0 +1,141 @@
+// =============================================================================
+// assira_sequencer.sv    wake-up, start handshake and frame sequencing
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module assira_sequencer #(
+  parameter int WAKE_CYCLES = 6
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       pd,
+  input  logic       start,
+
+  output logic       ready,
+  output logic       busy,
+  output logic [5:0] cycle,
+
+  output logic       samp,
+  output logic       zero,
+  output logic       rst,
+  output logic       shrt,
+  output logic       dac,
+  output logic       strb,
+  output logic       trk
+);
+
+  // ---------------------------------------------------------------------------
+  // Power-down synchroniser
+  // ---------------------------------------------------------------------------
+
+  // PD sets both stages at once and leaves them through two clock edges, so the
+  // frame logic is cleared asynchronously but released on the clock.
+  logic [1:0] pd_sync;
+  logic       awake_n;
+  logic       frame_clear_n;
+
+  assign awake_n = rst_n && !pd;
+
+  always_ff @(posedge clk or negedge awake_n) begin
+    if (!awake_n) pd_sync <= 2'b11;
+    else          pd_sync <= {pd_sync[0], 1'b0};
+  end
+
+  assign frame_clear_n = rst_n && !pd_sync[1];
+
+  // ---------------------------------------------------------------------------
+  // Wake counter and start request
+  // ---------------------------------------------------------------------------
+
+  logic [2:0] wake_count;
+  logic       start_held;
+  logic       begin_frame;
+  logic       last_cycle;
+
+  assign last_cycle  = busy && (cycle == 6'd33);
+  assign begin_frame = ready && (start || start_held) && (!busy || last_cycle);
+
+  always_ff @(posedge clk or negedge frame_clear_n) begin
+    if (!frame_clear_n) begin
+      wake_count <= '0;
+      ready      <= 1'b0;
+    end else if (!ready) begin
+      wake_count <= wake_count + 3'd1;
+      ready      <= (wake_count == 3'(WAKE_CYCLES - 1));
+    end
+  end
+
+  // A start seen before READY waits for it; one seen during a frame is dropped.
+  always_ff @(posedge clk or negedge frame_clear_n) begin
+    if (!frame_clear_n)         start_held <= 1'b0;
+    else if (begin_frame)         start_held <= 1'b0;
+    else if (start && !ready)     start_held <= 1'b1;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Frame counter
+  // ---------------------------------------------------------------------------
+
+  logic       busy_next;
+  logic [5:0] cycle_next;
+
+  always_comb begin
+    busy_next  = busy;
+    cycle_next = cycle;
+    if (begin_frame) begin
+      busy_next  = 1'b1;
+      cycle_next = 6'd0;
+    end else if (last_cycle) begin
+      busy_next  = 1'b0;
+      cycle_next = 6'd0;
+    end else if (busy) begin
+      cycle_next = cycle + 6'd1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge frame_clear_n) begin
+    if (!frame_clear_n) begin
+      busy  <= 1'b0;
+      cycle <= 6'd0;
+    end else begin
+      busy  <= busy_next;
+      cycle <= cycle_next;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Switch enables
+  // ---------------------------------------------------------------------------
+
+  // Each level changes half a cycle before the phase that uses it, and the
+  // clock generator latches it in the opposite phase. Phase-2 levels change on
+  // the rising edge and serve that cycle; phase-1 levels change on the falling
+  // edge and serve phase 1 of the next cycle.
+  always_ff @(posedge clk or negedge frame_clear_n) begin
+    if (!frame_clear_n) begin
+      rst  <= 1'b1;
+      shrt <= 1'b0;
+      dac  <= 1'b0;
+      trk  <= 1'b0;
+    end else begin
+      rst  <= !busy_next || (cycle_next == 6'd0);
+      shrt <= busy_next && (cycle_next == 6'd1);
+      dac  <= busy_next && (cycle_next >= 6'd2);
+      trk  <= busy_next && (cycle_next == 6'd33);
+    end
+  end
+
+  always_ff @(negedge clk or negedge frame_clear_n) begin
+    if (!frame_clear_n) begin
+      samp <= 1'b0;
+      zero <= 1'b0;
+      strb <= 1'b0;
+    end else begin
+      samp <= busy && (cycle <= 6'd31);
+      zero <= busy && (cycle == 6'd32);
+      strb <= busy && (cycle >= 6'd1) && (cycle <= 6'd32);
+    end
+  end
+
+endmodule
