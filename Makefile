@@ -35,8 +35,10 @@ convert: cosim
 bench: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Own tests, then the whole sign-off; its last line is the verdict.
 test: cosim
-	tests/run
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
 
 signoff: cosim
 	signoff run $(CONFIG)

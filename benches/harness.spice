@@ -9,15 +9,17 @@
 * Supplies and references
 * ------------------------------------------------------------------------------
 
-vvdda vdda_src 0 {vdd}
+* Supplies ramp up in 20 ns and the transient starts from zero (uic), because
+* the operating point of the whole circuit with its latches does not converge.
+vvdda vdda_src 0 pwl(0 0 20n {vdd})
 rvdda vdda_src vdda 1                         $ supply network
 cvdda vdda 0 1n
-vvddd vddd 0 {vddd}
+vvddd vddd 0 pwl(0 0 20n {vddd})
 
-vvrh vrh_src 0 {vrh}
+vvrh vrh_src 0 pwl(0 0 20n {vrh})
 rvrh vrh_src vrh 100                          $ reference buffer output
 cvrh vrh 0 20p
-vvrl vrl_src 0 {vrl}
+vvrl vrl_src 0 pwl(0 0 20n {vrl})
 rvrl vrl_src vrl 100
 cvrl vrl 0 20p
 
@@ -79,7 +81,7 @@ ve3 e3 0 {vddd*(floor(trim/8)   - 2*floor(trim/16))}
 ve2 e2 0 {vddd*(floor(trim/4)   - 2*floor(trim/8))}
 ve1 e1 0 {vddd*(floor(trim/2)   - 2*floor(trim/4))}
 ve0 e0 0 {vddd*(floor(trim)     - 2*floor(trim/2))}
-vrstn rst_n_src 0 pwl(0 0 20n 0 20.5n {vddd})
+vrstn rst_n_src 0 pwl(0 0 40n 0 40.5n {vddd})
 
 * ------------------------------------------------------------------------------
 * Logic

@@ -32,28 +32,26 @@ XMP2 p2 b p1 vdda sg13_lv_pmos w=2u l=0.13u ng=2
 XMP3 y c p2 vdda sg13_lv_pmos w=2u l=0.13u ng=2
 .ends clkgen_nor3
 
-.subckt clkgen_and a b y vdda vssa
-XMN1 n a x vssa sg13_lv_nmos w=0.8u l=0.13u ng=1   $ two in series
-XMN2 x b vssa vssa sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMP1 n a vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1
-XMP2 n b vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1
-XMN3 y n vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
-XMP3 y n vdda vdda sg13_lv_pmos w=2.2u l=0.13u ng=2
-.ends clkgen_and
+.subckt clkgen_nor2 a b y vdda vssa
+XMN1 y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN2 y b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP1 p1 a vdda vdda sg13_lv_pmos w=1.6u l=0.13u ng=2   $ two in series
+XMP2 y b p1 vdda sg13_lv_pmos w=1.6u l=0.13u ng=2
+.ends clkgen_nor2
 
-* Transparent while en is high, holds while it is low.
-.subckt clkgen_latch d en enb q vdda vssa
-XMN1 d en x vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP1 d enb x vdda sg13_lv_pmos w=1.1u l=0.13u ng=1
-XMN2 qb x vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP2 qb x vdda vdda sg13_lv_pmos w=1.1u l=0.13u ng=1
-XMN3 x enb k1 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1   $ weak keeper
-XMN4 k1 qb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP3 x en k2 vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMP4 k2 qb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMN5 q qb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP5 q qb vdda vdda sg13_lv_pmos w=1.1u l=0.13u ng=1
-.ends clkgen_latch
+* The enable is sampled while hold is high and kept on the inverter's gate
+* while it is low; the output is the gated phase, phase AND enable, formed as
+* a NOR of their complements. A dynamic latch is enough because it holds for
+* one phase only, under 50 ns. Power-down clears the stored enable, so the
+* first phase after wake-up cannot act on a level that was never sampled.
+.subckt clkgen_gate enable hold holdb phaseb out pd vdda vssa
+XMN1 enable hold x vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN3 x pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP1 enable holdb x vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMN2 xb x vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP2 xb x vdda vdda sg13_lv_pmos w=1.1u l=0.13u ng=1
+xout phaseb xb out vdda vssa clkgen_nor2
+.ends clkgen_gate
 
 * ------------------------------------------------------------------------------
 * Clock generator
@@ -87,28 +85,25 @@ xd2b d2a  d2b  vdda vssa clkgen_slow
 xd2c d2b  d2c  vdda vssa clkgen_slow
 xd2d d2c  ph2d vdda vssa clkgen_slow
 
-* phase complements for the latches
-xc1 ph1 ph1b vdda vssa clkgen_inv
-xc2 ph2 ph2b vdda vssa clkgen_inv
+* phase complements
+xc1  ph1  ph1b  vdda vssa clkgen_inv
+xc2  ph2  ph2b  vdda vssa clkgen_inv
+xc1d ph1d ph1db vdda vssa clkgen_inv
+xc2d ph2d ph2db vdda vssa clkgen_inv
 
-* Phase-2 enables change on the rising clock edge and are latched through
-* phase 1; phase-1 enables change on the falling edge and are latched through
+* Phase-2 enables change on the rising clock edge and are sampled through
+* phase 1; phase-1 enables change on the falling edge and are sampled through
 * phase 2. Neither can move while the phase that uses it is high.
-xl_rst  rst  ph1 ph1b rst_l  vdda vssa clkgen_latch
-xl_shrt shrt ph1 ph1b shrt_l vdda vssa clkgen_latch
-xl_dac  dac  ph1 ph1b dac_l  vdda vssa clkgen_latch
-xl_trk  trk  ph1 ph1b trk_l  vdda vssa clkgen_latch
-xl_samp samp ph2 ph2b samp_l vdda vssa clkgen_latch
-xl_zero zero ph2 ph2b zero_l vdda vssa clkgen_latch
-xl_strb strb ph2 ph2b strb_l vdda vssa clkgen_latch
+xg_rst  rst  ph1 ph1b ph2b  ph2_rst   pd vdda vssa clkgen_gate
+xg_shrt shrt ph1 ph1b ph2db ph2d_shrt pd vdda vssa clkgen_gate
+xg_dac  dac  ph1 ph1b ph2db ph2d_dac  pd vdda vssa clkgen_gate
+xg_trk  trk  ph1 ph1b ph2b  track     pd vdda vssa clkgen_gate
+xg_samp samp ph2 ph2b ph1db ph1d_samp pd vdda vssa clkgen_gate
+xg_zero zero ph2 ph2b ph1db ph1d_zero pd vdda vssa clkgen_gate
+xg_strb strb ph2 ph2b ph1b  strobe_n  pd vdda vssa clkgen_gate
 
-* gated phases
-xg_rst  ph2  rst_l  ph2_rst   vdda vssa clkgen_and
-xg_shrt ph2d shrt_l ph2d_shrt vdda vssa clkgen_and
-xg_dac  ph2d dac_l  ph2d_dac  vdda vssa clkgen_and
-xg_trk  ph2  trk_l  track     vdda vssa clkgen_and
-xg_samp ph1d samp_l ph1d_samp vdda vssa clkgen_and
-xg_zero ph1d zero_l ph1d_zero vdda vssa clkgen_and
-xg_strb ph1  strb_l strobe    vdda vssa clkgen_and
+* strobe buffer for the comparator's clock input and its wire
+xs1 strobe_n strobe_m vdda vssa clkgen_inv
+xs2 strobe_m strobe   vdda vssa clkgen_drv
 
 .ends clkgen

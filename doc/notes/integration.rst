@@ -1,0 +1,52 @@
+===========================
+Whole-circuit testbench notes
+===========================
+
+1. Design
+=========
+
+The whole-circuit benches (conv, wake, power, pd) include one harness. It
+feeds the macro from sources with real impedance and edges, runs the
+SystemVerilog logic and a twin with the trim at zero inside ngspice through
+d_cosim and Icarus, and stands in for the chip's SAR with a transistor
+sampling switch, a 0.5 pF cap_cmim on each residue output and an ideal 6-bit
+quantisation. The logic's outputs reach the clock generator through
+register-sized transistor drivers. The logic wrapper adds a clock-to-output
+delay of 0.3 ns, the input bridges 10 ps and the output bridges a 0.1 ns edge.
+
+2. Failures met
+===============
+
+2.1 Icarus bridge hangs on a wide output
+----------------------------------------
+
+With 33 output bits the first co-simulation never advanced past its first time
+step. Reduced cases showed ngspice's Icarus bridge hanging with any output
+vector of more than 32 bits, and running normally with 32. The wrapper now has
+exactly 32 outputs (the SAR's valid flag, which was only observed, was
+dropped).
+
+2.2 Operating point of the whole circuit
+----------------------------------------
+
+The operating point of the whole circuit, with the comparator's latch, the
+dynamic gates and the co-simulated logic, did not converge (gmin and source
+stepping both failed). The benches now ramp the supplies and references from
+zero in 20 ns and start the transient there (uic), with PD high, as at power-up.
+
+2.3 Simulation time
+-------------------
+
+ngspice limits the internal step to the print step, so `tran 0.1n` forced ten
+points per nanosecond: 3 us of the whole circuit took over 8 minutes. A print
+step of 2 ns lets the truncation-error control choose the step, and reltol of
+1e-3 halves the time again. Against reltol of 1e-4, the residue after 19
+cycles moved by 0.16 mV, which is 0.01 LSB of the output code.
+
+2.4 Input change inside a sampling phase
+----------------------------------------
+
+The first conv deck changed its input at the start of cycle 32 of each frame,
+which is still a sampling cycle. It was corrected before it ran, and each input
+now changes as the hold cycle begins, after the frame's last sample and a whole
+cycle before the next frame's first.
