@@ -37,6 +37,7 @@ bench: cosim
 
 # Own tests, then the whole sign-off; its last line is the verdict.
 test: cosim
+	python3 -m pip install --no-cache-dir -q pytest
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 

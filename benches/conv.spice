@@ -43,8 +43,13 @@ vmr mr 0 {vrh-vrl}
 
 .control
 save v(code) v(raw) v(code_valid) v(raw_valid) v(vhalf) v(m1) v(m2) v(m3) v(m4) v(m5) v(mr)
-+ v(xdut.xint.sump) v(xdut.xint.sumn)
++ v(xdut.xint.sump) v(xdut.xint.sumn) v(vresp) v(vresn)
 tran 2n 21.5u uic
+
+* residue waveform for the datasheet's plot, left in the run folder
+let residue = v(vresp) - v(vresn)
+set wr_singlescale
+wrdata residue.txt residue
 
 * summing-node common mode at the start of the first frame's cycle 1
 let sumcm1 = -1

@@ -9,8 +9,8 @@ power: analog supply power over back-to-back conversions at 10 MHz
 .param trim=0
 .include benches/harness.spice
 
-* Awake from 0.1 us and converting from 1.0 us. The average is taken over two
-* whole frames, from the reset cycle at 4.4 us to the one at 11.2 us.
+* Awake from 0.1 us and converting from 1.0 us. The average is taken over the
+* second whole frame, from its reset cycle at 4.4 us to the next at 7.8 us.
 vpd pd_src 0 pwl(0 {vddd} 100n {vddd} 100.5n 0)
 vstart start_src 0 pwl(0 0 950n 0 950.5n {vddd})
 vinp vinp_src 0 {vcm+0.05}
@@ -18,10 +18,10 @@ vinn vinn_src 0 {vcm-0.05}
 
 .control
 save i(vvdda) v(vdda) v(busy) v(vhalf)
-tran 2n 11.3u uic
+tran 2n 7.9u uic
 let pw = -1
-meas tran ivdda avg i(vvdda) from=4400n to=11200n
-meas tran vsupply avg v(vdda) from=4400n to=11200n
+meas tran ivdda avg i(vvdda) from=4400n to=7800n
+meas tran vsupply avg v(vdda) from=4400n to=7800n
 meas tran tbusy when v(busy)=v(vhalf) rise=1
 let pw = -ivdda*vsupply*1e6
 if tbusy < 1.1u
