@@ -31,21 +31,22 @@ XRW6   vcmo   0      cparasitic c=50f
 * drains held at mid-supply
 vout   out    0      {vdd/2}
 
-* vbp: 12 plain sources and 8 under cascodes
-XPT    out    vbp    vdda   vdda   sg13_lv_pmos w=4u l=1u ng=1 m=12
-XPS1   ps1    vbp    vdda   vdda   sg13_lv_pmos w=4u l=1u ng=1
-XPS2   ps2    vbp    vdda   vdda   sg13_lv_pmos w=4u l=1u ng=1 m=7
+* vbp: 19 plain sources (tail, booster tails and reference) and 12 under cascodes
+XPT    out    vbp    vdda   vdda   sg13_lv_pmos w=16u l=1u ng=1 m=19
+XPS1   ps1    vbp    vdda   vdda   sg13_lv_pmos w=16u l=1u ng=1
+XPS2   ps2    vbp    vdda   vdda   sg13_lv_pmos w=16u l=1u ng=1 m=11
 
-* vbpc: 8 cascodes, one of them through the unit ammeter
-XPC1   pc1    vbpc   ps1    vdda   sg13_lv_pmos w=4u l=0.5u ng=1
-XPC2   out    vbpc   ps2    vdda   sg13_lv_pmos w=4u l=0.5u ng=1 m=7
+* vbpc: 12 cascodes, one of them through the unit ammeter
+XPC1   pc1    vbpc   ps1    vdda   sg13_lv_pmos w=16u l=0.5u ng=1
+XPC2   out    vbpc   ps2    vdda   sg13_lv_pmos w=16u l=0.5u ng=1 m=11
 vunit  pc1    out    0
 
-* vbnc: 8 cascodes on unit sinks
-XNC1   out    vbnc   ns1    0      sg13_lv_nmos w=2u l=0.5u ng=1
-XNC2   out    vbnc   ns2    0      sg13_lv_nmos w=2u l=0.5u ng=1 m=7
-XNS1   ns1    vsink  0      0      sg13_lv_nmos w=2u l=1u ng=1
-XNS2   ns2    vsink  0      0      sg13_lv_nmos w=2u l=1u ng=1 m=7
+* vbnc: the booster reference cascode on a unit sink
+XNC1   out    vbnc   ns1    0      sg13_lv_nmos w=8u l=0.5u ng=1
+XNS1   ns1    vsink  0      0      sg13_lv_nmos w=4u l=1u ng=1
+
+* vbn: 26 folding sinks
+XNS2   out    vsink  0      0      sg13_lv_nmos w=4u l=1u ng=1 m=26
 
 * The OTA drives its sinks from vcmfb, so their gates follow vbn through a
 * large resistor to keep the gate charge off vbn while it starts.

@@ -38,11 +38,13 @@ rclk clk_src clk 100
 
 * Enable levels as the logic sets them: reset until the step cycle at 1.5 us,
 * which samples in phase 1 (level set on the falling edge at 1450 ns) and
-* transfers with D = 0 in phase 2 while the residue sampling switch tracks
+* transfers with D = 0 in phase 2 while the residue sampling switch tracks.
+* The residue capacitors also track in the reset cycle at 1.3 us, so that they
+* hold a level near vcmo as they do in a conversion, not 0 V.
 vpd    pd_src   0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
 vrst   rst_src  0 pwl(0 {vdd} 1500.3n {vdd} 1500.6n 0)
 vshrt  shrt_src 0 pwl(0 0 1500.3n 0 1500.6n {vdd})
-vtrk   trk_src  0 pwl(0 0 1500.3n 0 1500.6n {vdd})
+vtrk   trk_src  0 pwl(0 0 1300.3n 0 1300.6n {vdd} 1400.3n {vdd} 1400.6n 0 1500.3n 0 1500.6n {vdd})
 vsamp  samp_src 0 pwl(0 0 1450.3n 0 1450.6n {vdd} 1550.3n {vdd} 1550.6n 0)
 rpd    pd_src   pd   300
 rrst   rst_src  rst  300

@@ -8,7 +8,7 @@
 * Power-down inverter
 * ----------------------------------------------------------------------------
 
-XMI1   pdb      pd       vdda     vdda   sg13_lv_pmos w=1u    l=0.13u ng=1   ; drives the vcmo kick capacitor
+XMI1   pdb      pd       vdda     vdda   sg13_lv_pmos w=2u    l=0.13u ng=1   ; drives the vcmo kick capacitor
 XMI2   pdb      pd       vssa     vssa   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
@@ -21,12 +21,12 @@ XMP2   vbn      pgate    degen    degen  sg13_lv_pmos w=20u   l=0.5u  ng=2   ; K
 XR1    vdda     degen    vssa            rppd w=1u l=19u b=4                 ; 25.8 kohm, 5 uA per unit at tt
 
 * NMOS mirror, cascoded so both sinks see the same drain voltage
-XMN1C  pgate    vbnc     sink1    vssa   sg13_lv_nmos w=2u    l=0.5u  ng=1
-XMN1   sink1    vbn      stack1   vssa   sg13_lv_nmos w=2u    l=1u    ng=1   ; two units in series for 2.5 uA
-XMN1B  stack1   vbn      vssa     vssa   sg13_lv_nmos w=2u    l=1u    ng=1
-XMN2C  vbn      vbnc     sink2    vssa   sg13_lv_nmos w=2u    l=0.5u  ng=1
-XMN2   sink2    vbn      stack2   vssa   sg13_lv_nmos w=2u    l=1u    ng=1
-XMN2B  stack2   vbn      vssa     vssa   sg13_lv_nmos w=2u    l=1u    ng=1
+XMN1C  pgate    vbnc     sink1    vssa   sg13_lv_nmos w=8u    l=0.5u  ng=1
+XMN1   sink1    vbn      stack1   vssa   sg13_lv_nmos w=4u    l=1u    ng=1   ; two units in series for 2.5 uA
+XMN1B  stack1   vbn      vssa     vssa   sg13_lv_nmos w=4u    l=1u    ng=1
+XMN2C  vbn      vbnc     sink2    vssa   sg13_lv_nmos w=8u    l=0.5u  ng=1
+XMN2   sink2    vbn      stack2   vssa   sg13_lv_nmos w=4u    l=1u    ng=1
+XMN2B  stack2   vbn      vssa     vssa   sg13_lv_nmos w=4u    l=1u    ng=1
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -48,25 +48,25 @@ XCS    start    pdb      cap_cmim w=4u l=4u
 * Unit PMOS source reference (vbp)
 * ----------------------------------------------------------------------------
 
-XMN3   nref     vbn      vssa     vssa   sg13_lv_nmos w=2u    l=1u    ng=1   ; unit sink
-XMN3C  vbp      vbnc     nref     vssa   sg13_lv_nmos w=2u    l=0.5u  ng=1   ; unit cascode
-XMP3C  vbp      vbpc     pref     vdda   sg13_lv_pmos w=4u    l=0.5u  ng=1   ; unit cascode
-XMP3   pref     vbp      vdda     vdda   sg13_lv_pmos w=4u    l=1u    ng=1   ; unit source
+XMN3   nref     vbn      vssa     vssa   sg13_lv_nmos w=4u    l=1u    ng=1   ; unit sink
+XMN3C  vbp      vbnc     nref     vssa   sg13_lv_nmos w=8u    l=0.5u  ng=1   ; unit cascode
+XMP3C  vbp      vbpc     pref     vdda   sg13_lv_pmos w=16u   l=0.5u  ng=1   ; unit cascode
+XMP3   pref     vbp      vdda     vdda   sg13_lv_pmos w=16u   l=1u    ng=1   ; unit source
 
 * ----------------------------------------------------------------------------
 * Cascode bias replicas
 * ----------------------------------------------------------------------------
 
 * vbpc, half-width cascode over a narrow source held in triode
-XMP4   ptriode  vbpc     vdda     vdda   sg13_lv_pmos w=0.335u l=1u   ng=1   ; 50 to 100 mV source margin
-XMP5   vbpc     vbpc     ptriode  vdda   sg13_lv_pmos w=2u    l=0.5u  ng=1
-XMN4   vbpc     vbn      stack4   vssa   sg13_lv_nmos w=2u    l=1u    ng=1
-XMN4B  stack4   vbn      vssa     vssa   sg13_lv_nmos w=2u    l=1u    ng=1
+XMP4   ptriode  vbpc     vdda     vdda   sg13_lv_pmos w=1.34u l=1u    ng=1   ; 15 to 35 mV source margin
+XMP5   vbpc     vbpc     ptriode  vdda   sg13_lv_pmos w=8u    l=0.5u  ng=1
+XMN4   vbpc     vbn      stack4   vssa   sg13_lv_nmos w=4u    l=1u    ng=1
+XMN4B  stack4   vbn      vssa     vssa   sg13_lv_nmos w=4u    l=1u    ng=1
 
 * vbnc, half-width cascode over a narrow sink held in triode
 XMP6   vbnc     pgate    vdda     vdda   sg13_lv_pmos w=5u    l=0.5u  ng=1   ; 2.5 uA
-XMN5   vbnc     vbnc     ntriode  vssa   sg13_lv_nmos w=1u    l=0.5u  ng=1
-XMN6   ntriode  vbnc     vssa     vssa   sg13_lv_nmos w=0.15u l=1u    ng=1   ; 50 to 100 mV sink margin
+XMN5   vbnc     vbnc     ntriode  vssa   sg13_lv_nmos w=4u    l=0.5u  ng=1
+XMN6   ntriode  vbnc     vssa     vssa   sg13_lv_nmos w=0.3u  l=1u    ng=1   ; 50 to 100 mV sink margin
 
 * ----------------------------------------------------------------------------
 * Input common mode (vcmi)
@@ -82,23 +82,29 @@ XR3    cmref    vssa     vssa            rhigh w=0.5u l=16u b=4              ; 0
 
 XMP11  drain    pd       vdda     vdda   sg13_lv_pmos w=4u    l=0.13u ng=1   ; cuts follower leakage in power-down
 XMN8   drain    follow   vcmi     vssa   sg13_lv_nmos w=5u    l=0.5u  ng=1   ; replica density at 2.5 uA
-XMN9   vcmi     vbn      stack9   vssa   sg13_lv_nmos w=2u    l=1u    ng=1
-XMN9B  stack9   vbn      vssa     vssa   sg13_lv_nmos w=2u    l=1u    ng=1
+XMN9   vcmi     vbn      stack9   vssa   sg13_lv_nmos w=4u    l=1u    ng=1
+XMN9B  stack9   vbn      vssa     vssa   sg13_lv_nmos w=4u    l=1u    ng=1
 XCI    vcmi     vssa     cap_cmim w=26u l=26u                                ; 1 pF
 
 * ----------------------------------------------------------------------------
 * Output common mode (vcmo)
 * ----------------------------------------------------------------------------
 
-* The capacitive divider is charged from pdb at release and lands within a
-* few millivolts of vdda/2, so the divider only trims the rest.
-XMP10  top      pd       vdda     vdda   sg13_lv_pmos w=1u    l=0.13u ng=1
-XR4    top      vcmo     vssa            rhigh w=0.5u l=22u b=4              ; 2 x 333 kohm
-XR5    vcmo     bottom   vssa            rhigh w=0.5u l=22u b=4
-XMN10  bottom   pdb      vssa     vssa   sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XCOB   vcmo     vssa     cap_cmim w=18u l=18u
-XCOT   vcmo     pdb      cap_cmim w=22.5u l=22.5u                            ; bottom half plus CMFB and wire load
-XCPT   pdb      vssa     cparasitic c=78f                                 ; bottom plates of XCOT and XCS
+* The capacitive divider is charged from pdb at release and lands near
+* vdda/2, so the divider only trims the rest. It is 111 kohm a side,
+* a third of the first cut, because the CMFB refresh caps kick vcmo while
+* the OTA outputs start up.
+XMP10  top      pd       vdda     vdda   sg13_lv_pmos w=3u    l=0.13u ng=1
+XR4A   top      vcmo     vssa            rhigh w=0.5u l=22u b=4              ; 111 kohm a side in three legs
+XR4B   top      vcmo     vssa            rhigh w=0.5u l=22u b=4
+XR4C   top      vcmo     vssa            rhigh w=0.5u l=22u b=4
+XR5A   vcmo     bottom   vssa            rhigh w=0.5u l=22u b=4
+XR5B   vcmo     bottom   vssa            rhigh w=0.5u l=22u b=4
+XR5C   vcmo     bottom   vssa            rhigh w=0.5u l=22u b=4
+XMN10  bottom   pdb      vssa     vssa   sg13_lv_nmos w=1.5u  l=0.13u ng=1
+XCOB   vcmo     vssa     cap_cmim w=28.9u l=28.9u
+XCOT   vcmo     pdb      cap_cmim w=30.5u l=30.5u                            ; bottom half plus CMFB and wire load
+XCPT   pdb      vssa     cparasitic c=176f                                ; bottom plates of XCOT and XCS
 
 * ----------------------------------------------------------------------------
 * Power-down clamps

@@ -31,32 +31,31 @@ def find(run_root, bench, corner, name):
     raise SystemExit(f"plots.py: no {name} of {bench} at {corner} under {run_root}")
 
 
-def residue_plot(run_root):
-    path = find(run_root, "conv", "tt", "residue.txt")
-    times, levels = measure.read_waveform(path)
+def line_plot(name, xs, ys, xlabel, ylabel, title):
     figure, axes = plt.subplots(figsize=(7, 2.6), dpi=100)
-    axes.plot([t * 1e6 for t in times], [v * 1e3 for v in levels], linewidth=0.6)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("VRESP - VRESN (mV)")
-    axes.set_title("Integrator output, five conversions (conv, tt, schematic)", fontsize=9)
+    axes.plot(xs, ys, linewidth=0.7)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "residue_tt.png"))
+    figure.savefig(os.path.join(HERE, name))
+
+
+def residue_plot(run_root):
+    times, levels = measure.read_waveform(find(run_root, "conv", "tt", "residue.txt"))
+    line_plot("residue_tt.png", [t * 1e6 for t in times], [v * 1e3 for v in levels],
+              "time (us)", "VRESP - VRESN (mV)",
+              "Integrator output, five conversions (conv, tt, schematic)")
 
 
 def settling_plot(run_root):
-    path = find(run_root, "integ_settle", "tt_vdd_1.08", "settle.txt")
-    times, levels = measure.read_waveform(path)
+    times, levels = measure.read_waveform(find(run_root, "integ_settle", "tt_vdd_1.08", "settle.txt"))
     start = 1.54e-6
     kept = [(t, v) for t, v in zip(times, levels) if start <= t <= start + 120e-9]
-    figure, axes = plt.subplots(figsize=(7, 2.6), dpi=100)
-    axes.plot([(t - start) * 1e9 for t, _ in kept], [v * 1e3 for _, v in kept], linewidth=0.8)
-    axes.set_xlabel("time from phase 2 (ns)")
-    axes.set_ylabel("output step (mV)")
-    axes.set_title("Integrator step of 0.2 V (integ_settle, tt, 1.08 V, schematic)", fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "settling_tt.png"))
+    line_plot("settling_tt.png", [(t - start) * 1e9 for t, _ in kept], [v * 1e3 for _, v in kept],
+              "time from phase 2 (ns)", "output step (mV)",
+              "Integrator step of 0.2 V (integ_settle, tt, 1.08 V, schematic)")
 
 
 if __name__ == "__main__":

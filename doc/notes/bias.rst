@@ -14,6 +14,23 @@ mobility. The NMOS mirror of the core is cascoded from vbnc so that both legs
 see the same drain voltage. Every half-current leg is made of two unit
 devices in series rather than one narrow device.
 
+The consumers use the unit devices in the following table in whole multiples.
+Each unit carries 5 uA at tt, and the current moves with the corners so that
+the input-pair gm stays about constant.
+
+======  ==========================  ============================================
+Output  Unit device                 Rule
+======  ==========================  ============================================
+vbp     sg13_lv_pmos w=16u l=1u     source at vdda
+vbpc    sg13_lv_pmos w=16u l=0.5u   cascode on a vbp unit, 15 to 35 mV margin
+vbn     sg13_lv_nmos w=4u l=1u      source at vssa
+vbnc    sg13_lv_nmos w=8u l=0.5u    cascode on a vbn unit, 50 to 100 mV margin
+======  ==========================  ============================================
+
+The units are wide so that their saturation voltage is low enough for the
+OTA output stack at ff, 85 C and 1.08 V. The margin is the drain-source
+voltage of the source or sink unit less the model's saturation voltage.
+
 The unit source bias vbp comes from a wide-swing diode (a unit source under a
 unit cascode) fed by a cascoded unit sink at 5 uA. The cascode gates vbpc and
 vbnc come from overdrive replicas, in which a half-width cascode sits on a
@@ -23,15 +40,14 @@ saturation margin of the unit sources and sinks.
 vcmi is driven by an NMOS source follower. Its gate comes from a 1 uA rhigh
 string that carries the follower replica in series, so the reference is
 independent of the core and is up as soon as the string switch closes. vcmo
-is a 2 x 333 kohm rhigh divider with a capacitive divider beside it. At
-release the capacitive divider is charged from pdb and lands vcmo within a
-1.5 mV of its final value, and the resistive divider removes the rest.
+is a rhigh divider of 111 kohm a side with a capacitive divider of 1.4 pF
+over 1.25 pF beside it. At release the capacitive divider is charged from pdb
+and lands vcmo near vdda/2, and the resistive divider removes the rest.
 
 The start-up node is lifted by a 24 fF capacitor from pdb at release and then
 held by a 0.14 uA pull-up until a weak sense device on vbn pulls it down.
 While it is high it pulls the core gate low and pulls vbp and vbpc down, so
-that their diodes settle them from below. Once running, the node sits at 15
-to 48 mV and the injection device carries at most 9 nA (fast corner).
+that their diodes settle them from below.
 
 2. Ports
 ========
@@ -41,62 +57,62 @@ The ports are listed in the following table.
 ======  =========  ============================================  ==========
 Port    Direction  Function                                      pd high
 ======  =========  ============================================  ==========
-pd      input      power-down, active high                       
-vbp     output     gate of the PMOS source unit (w=4u l=1u)      vdda
-vbpc    output     gate of the PMOS cascode unit (w=4u l=0.5u)   vdda
-vbn     output     gate of the NMOS sink unit (w=2u l=1u)        vssa
-vbnc    output     gate of the NMOS cascode unit (w=2u l=0.5u)   vssa
+pd      input      power-down, active high
+vbp     output     gate of the PMOS source unit                  vdda
+vbpc    output     gate of the PMOS cascode unit                 vdda
+vbn     output     gate of the NMOS sink unit                    vssa
+vbnc    output     gate of the NMOS cascode unit                 vssa
 vcmi    output     OTA input common mode, 1 pF on chip           vssa
-vcmo    output     OTA output common mode, 1.2 pF on chip        vssa
-vdda    supply     1.08 to 1.32 V                                
-vssa    supply     0 V                                           
+vcmo    output     OTA output common mode, 2.6 pF on chip        vssa
+vdda    supply     1.08 to 1.32 V
+vssa    supply     0 V
 ======  =========  ============================================  ==========
 
-The gm tracking holds for an OTA input device built from input units (six
-of them for 30 uA at tt) with its bulk tied to its source.
+The gm tracking holds for an OTA input device built from input units (seven
+of them for 35 uA at tt) with its bulk tied to its source.
 
 3. Performance
 ==============
 
 The bias_start bench releases pd through 1 kohm with a 0.5 ns edge after
-250 ns of power-down. Each output is loaded by its next stage and a 50 fF
-route. The start-up time runs from pd crossing vdda/2 until every output
-stays within 1% of vdda of its value at 2 us after release. The figures of
-the schematic are listed in the following table.
+250 ns of power-down. Each output is loaded by the OTA and CMFB devices that
+it drives and a 50 fF route. The start-up time runs from pd crossing vdda/2
+until every output stays within 1% of vdda of its value at 2 us after
+release. The figures of the schematic at the corner supplies are listed in
+the following table.
 
-=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
-Corner     tt      tt      tt      slow    slow    slow    fast    fast    fast
-vdda (V)   1.08    1.20    1.32    1.08    1.20    1.32    1.08    1.20    1.32
-=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
-startup    153     99      97      133     129     126     150     128     91
-idd (uA)   19.93   20.63   21.29   13.55   14.10   14.63   27.86   28.79   29.68
-ipd (nA)   0.94    1.01    1.09    0.010   0.014   0.020   53.4    56.3    59.3
-iunit      4.96    5.03    5.10    3.37    3.43    3.48    6.85    6.95    7.03
-vbp (V)    0.562   0.681   0.800   0.530   0.649   0.768   0.600   0.718   0.837
-vbpc (V)   0.315   0.426   0.538   0.339   0.451   0.564   0.299   0.409   0.519
-vbn (V)    0.367   0.368   0.369   0.420   0.421   0.421   0.324   0.325   0.326
-vbnc (V)   0.586   0.591   0.595   0.612   0.617   0.621   0.584   0.589   0.594
-vcmi (V)   0.266   0.306   0.346   0.237   0.276   0.315   0.297   0.337   0.378
-vcmo (V)   0.540   0.600   0.660   0.540   0.600   0.660   0.540   0.600   0.660
-=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+=========  ======  ======  ======
+Corner     tt      slow    fast
+vdda (V)   1.20    1.08    1.32
+=========  ======  ======  ======
+startup    350     228     306
+idd (uA)   24.39   15.88   36.28
+ipd (nA)   2.23    0.027   103.4
+iunit      5.19    3.46    7.37
+vbp (V)    0.777   0.601   0.956
+vbpc (V)   0.618   0.483   0.759
+vbn (V)    0.313   0.375   0.260
+vbnc (V)   0.496   0.530   0.483
+vcmi (V)   0.306   0.237   0.376
+vcmo (V)   0.599   0.540   0.660
+=========  ======  ======  ======
 
 Start-up is in ns and iunit is the current of one cascoded vbp unit in uA.
-At tt and 1.2 V the block draws 24.8 uW against its budget of 25 uW.
+At tt the block draws 29.3 uW. vbpc and vbnc settle last at tt.
 
-An operating point with the same loads gives the margins in the following
-table. Margins are the drain-source voltage less the model's saturation
-voltage. The tail row is a 12-unit source feeding two input devices of six
-units at vcmi with a 0.25 V drain, and the gm row is one such input device.
+An operating point of the OTA with this bias at zero output gives the
+margins in the following table, in mV.
 
-=================  ====  ====  ====  ====  ====  ====  ====
-Corner             tt    tt    tt    slow  slow  fast  fast
-vdda (V)           1.08  1.20  1.32  1.08  1.32  1.08  1.32
-=================  ====  ====  ====  ====  ====  ====  ====
-source unit (mV)   66    74    80    53    65    79    95
-sink unit (mV)     51    57    62    55    65    59    72
-OTA tail (mV)      216   295   374   229   389   210   366
-input gm (mS)      0.55  0.56  0.57  0.51  0.53  0.61  0.63
-=================  ====  ====  ====  ====  ====  ====  ====
+=================  ====  ====  ====  ====  ====  ====
+Corner             tt    tt    slow  slow  fast  fast
+vdda (V)           1.08  1.32  1.08  1.32  1.08  1.32
+=================  ====  ====  ====  ====  ====  ====
+PMOS source        19    26    13    28    25    34
+folding sink       55    58    54    103   48    51
+PMOS cascode       266   377   331   422   204   314
+NMOS cascode       229   346   291   352   180   298
+OTA tail           263   421   264   408   268   425
+=================  ====  ====  ====  ====  ====  ====
 
 4. Design failures
 ==================
@@ -127,24 +143,35 @@ switch in its drain brought the total to 59 nA.
 With vbp made by stacked half-current devices at 2.5 uA, vbp slewed across
 about 1 pF of unit gates in 200 ns and recovered from a disturbance with a
 50 ns time constant. The vbp leg now runs unit devices at 5 uA and is pulled
-below its final value during start-up, from where its diode settles it 53 to
-123 ns after release over the corners and supply ends.
+below its final value during start-up, from where its diode settles it.
 
-The resistive vcmo divider alone has a time constant of about 260 ns. The
-capacitive kick removes it, but its ratio includes 200 fF of CMFB load and
-70 fF of wire. With the 70 fF of wire left out of the ratio, vcmo alone took
-243 ns at the slow corner. A load error moves the kick by about 0.4 mV per fF,
-which the divider then removes with its own time constant.
+The first units (PMOS w=4u, NMOS w=2u) left the OTA output stack 0.2 V short
+at ff, 85 C and 1.08 V, and its gain fell to 45 dB. The units were widened to
+w=16u and w=4u (and w=8u for the NMOS cascode), and the triode replicas were
+widened by the same ratio.
+
+With the first vcmo divider of 333 kohm a side and 1.2 pF, the CMFB refresh
+caps lifted vcmo by up to 90 mV while the OTA outputs started at the slow
+corner, and the divider took 2.3 us to bring it back within 5 mV. With the
+divider at 111 kohm a side and the caps doubled, vcmo was back within 5 mV
+after 1.2 us. At 55 kohm a side it was back after 750 ns, but the divider
+would draw another 5.4 uA against an analog power row that the estimate
+already puts within 10 uW of its limit.
 
 5. Open points
 ==============
 
-A 10-sample mismatch run at tt gives a unit current sigma of 0.5 uA and a
-sigma of 21 mV on vbpc and on vbnc, so the 50 to 100 mV margin window is not
-held under mismatch. The triode replicas use minimum-width devices and must
-be enlarged at the same ratio.
+Start-up takes 350 ns at tt against a budget of 300 ns (the row allows
+500 ns). vbpc and vbnc settle last. Their replicas run at 2.5 uA and now
+drive units four and two times as wide as in the first cut.
 
-With an ideal switch outside the project benches, two 1.5 pF summing nodes
-connected to vcmi from vssa are 48 mV (tt) and 39 mV (slow) short of vcmi
-after 45 ns. Nodes starting 20 mV away are within 7 mV. The follower has a
-strong pull-up and only its 2.5 uA sink for pull-down.
+The triode replicas were widened with the units (w=1.34u and w=0.3u), but
+no mismatch run has been made since. The first cut showed a sigma of 21 mV
+on vbpc and vbnc, which is comparable to the PMOS source margin of 15 to
+35 mV.
+
+The vcmi follower has a strong pull-up and only its 2.5 uA sink for
+pull-down. In a hand run of the integ_settle deck at the slow corner the C1
+top plates sat at 0.36 V during the sampling phase of the step cycle, against
+a settled vcmi of 0.24 V. After pd falls vcmi reaches 0.5 V while the OTA
+outputs start, and it is back within 2 mV after about 0.9 us at the slow corner.
