@@ -84,14 +84,19 @@ rhalf1 vdda vhalf 1meg
 rhalf2 vhalf 0 1meg
 
 .control
-save v(outp) v(outn) v(ph2) v(vhalf) v(xint.sump) v(xint.sumn)
+save v(outp) v(outn) v(ph2) v(ph2d_shrt) v(vhalf) v(xint.sump) v(xint.sumn)
 tran 1n 1860n 1400n uic
 let vod = v(outp) - v(outn)
-meas tran tstart when v(ph2)=v(vhalf) rise=1 from=1540n
+* The step starts when the bottom plates move on ph2d_shrt, a deliberate
+* delay after phase 2, so the settling time counts from there.
+meas tran tphase when v(ph2)=v(vhalf) rise=1 from=1540n
+meas tran tstart when v(ph2d_shrt)=v(vhalf) rise=1 from=1540n
+let lead = (tstart - tphase)*1e9
 meas tran vfinal find vod at=1845n
 meas tran vbefore find vod at=1540n
 let step = vfinal - vbefore
-echo "phase_start_s = $&tstart"
+echo "step_start_s = $&tstart"
+echo "phase_lead_ns = $&lead"
 echo "final_v = $&vfinal"
 echo "final_s = 1.845e-6"
 echo "step_v = $&step"

@@ -136,7 +136,7 @@ def wake(values, run_dir):
 
 
 def integ_settle(values, run_dir):
-    start = need(values, "phase_start_s")
+    start = need(values, "step_start_s")
     end = need(values, "final_s")
     final = need(values, "final_v")
     step = need(values, "step_v")

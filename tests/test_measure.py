@@ -123,7 +123,7 @@ def test_settling_of_a_negative_step():
 def test_settling_from_a_file(tmp_path):
     times, levels = exponential(4e-9)
     (tmp_path / "settle.txt").write_text("".join(f"{t:.12e} {v:.9e}\n" for t, v in zip(times, levels)))
-    values = {"phase_start_s": 1e-6, "final_s": 1.19e-6, "final_v": 0.2, "step_v": 0.2}
+    values = {"step_start_s": 1e-6, "final_s": 1.19e-6, "final_v": 0.2, "step_v": 0.2}
     figures = measure.integ_settle(values, str(tmp_path))
     assert figures["settle_ns"] == pytest.approx(4 * math.log(2000), abs=0.1)
 
@@ -131,12 +131,12 @@ def test_settling_from_a_file(tmp_path):
 def test_settling_fails_on_a_garbled_file(tmp_path):
     (tmp_path / "settle.txt").write_text("1e-6 0.1\n2e-6 zero\n")
     with pytest.raises(measure.MeasureError):
-        measure.integ_settle({"phase_start_s": 1e-6, "final_s": 1.19e-6, "final_v": 0.2, "step_v": 0.2}, str(tmp_path))
+        measure.integ_settle({"step_start_s": 1e-6, "final_s": 1.19e-6, "final_v": 0.2, "step_v": 0.2}, str(tmp_path))
 
 
 def test_settling_fails_without_a_file(tmp_path):
     with pytest.raises(measure.MeasureError):
-        measure.integ_settle({"phase_start_s": 1e-6, "final_s": 1.19e-6, "final_v": 0.2, "step_v": 0.2}, str(tmp_path))
+        measure.integ_settle({"step_start_s": 1e-6, "final_s": 1.19e-6, "final_v": 0.2, "step_v": 0.2}, str(tmp_path))
 
 
 # ------------------------------------------------------------------------------
@@ -178,6 +178,6 @@ def test_settling_ignores_what_follows_the_final_sample(tmp_path):
     times, levels = exponential(4e-9)
     levels = [v if t <= 1.19e-6 else v - 0.05 for t, v in zip(times, levels)]
     (tmp_path / "settle.txt").write_text("".join(f"{t:.12e} {v:.9e}\n" for t, v in zip(times, levels)))
-    values = {"phase_start_s": 1e-6, "final_s": 1.19e-6, "final_v": 0.2, "step_v": 0.2}
+    values = {"step_start_s": 1e-6, "final_s": 1.19e-6, "final_v": 0.2, "step_v": 0.2}
     figures = measure.integ_settle(values, str(tmp_path))
     assert figures["settle_ns"] == pytest.approx(4 * math.log(2000), abs=0.1)

@@ -50,3 +50,23 @@ The first conv deck changed its input at the start of cycle 32 of each frame,
 which is still a sampling cycle. It was corrected before it ran, and each input
 now changes as the hold cycle begins, after the frame's last sample and a whole
 cycle before the next frame's first.
+
+2.5 Settling counted from the phase edge
+----------------------------------------
+
+The first settling bench counted from the rising edge of phase 2. The step only
+starts when the bottom plates move on ph2d_shrt, which the clock generator
+delays by 3.3 ns at tt and about 4.3 ns at the slow corner, so that count
+charged the integrator with the clock generator's deliberate delay and read
+42.5 ns at slow, 1.08 V. The bench now counts from the rising edge of
+ph2d_shrt and prints the delay as phase_lead_ns beside the figure. The
+residue is sampled at the end of phase 2, about 42 ns after ph2d_shrt rises.
+
+2.6 Residue capacitors starting at 0 V
+--------------------------------------
+
+The settling bench first connected the 0.5 pF residue capacitors for the first
+time in the step cycle, so they started at 0 V and pulled both outputs down by
+about 0.25 V in common mode at the start of the step, which the step's own
+settling then had to recover. In a conversion they hold the previous residue
+near vcmo. They now track once in a reset cycle before the step.
