@@ -20,8 +20,8 @@ xcmp  vresp vresn strobe d db vdda vssa comparator
 * ------------------------------------------------------------------------------
 
 XW1 strobe vssa cparasitic c=10f      $ clock generator to comparator
-XW2 d      vssa cparasitic c=12f      $ latch to the DAC drivers and the logic
-XW3 db     vssa cparasitic c=12f
+XW2 d      vssa cparasitic c=20f      $ latch to the DAC drivers and across to the logic
+XW3 db     vssa cparasitic c=12f      $ latch to the DAC drivers only
 XW4 vcmi   vssa cparasitic c=20f      $ bias to the switches across the core
 XW5 vbp    vssa cparasitic c=15f
 XW6 vbn    vssa cparasitic c=15f

@@ -70,3 +70,17 @@ time in the step cycle, so they started at 0 V and pulled both outputs down by
 about 0.25 V in common mode at the start of the step, which the step's own
 settling then had to recover. In a conversion they hold the previous residue
 near vcmo. They now track once in a reset cycle before the step.
+
+2.7 Balanced SR latch in power-down
+-----------------------------------
+
+The power-down bench at the fast corner first read 152 uA. Every node was at
+its power-down level except d and db, which sat at 0.69 V together: starting
+from zero with the supplies ramping, the comparator's SR latch is exactly
+symmetric and the simulator kept it balanced, so each gate that d and db
+drive conducted from rail to rail. On silicon noise ends such a state at once.
+The estimated wire load of d was equal to that of db, although d also runs to
+the logic; with its own estimate (20 fF against 12 fF) the latch settles at
+power-up and the bench reads 0.59 uA. A reset of the SR latch from PD would
+give it a defined state without relying on the loads, and is the better fix
+for the next revision of the comparator.
