@@ -38,9 +38,9 @@ will carry it. No limit of the specification was eased.
      - high
      - The input, bottom-plate short and output-short switches are bootstrapped
        NMOS. VRH is passed by PMOS and VRL by NMOS.
-     - switch_ron over 0.3 to 0.9 V (own row switch_on_resistance at tt; the
-       slow and fast figures were run by hand and are in the datasheet); conv at
-       the slow corner.
+     - switch_ron over 0.3 to 0.9 V (own row switch_on_resistance at tt; at
+       slow and fast it was run by hand with signoff sim on 2026-12-20 and gave
+       1.10 and 0.41 kohm); conv at the slow corner.
    * - R4
      - e1 was negative while the trim pin is unsigned, and E1 lacked its factor
        one half.

@@ -46,7 +46,7 @@ def residue_plot(run_root):
     times, levels = measure.read_waveform(find(run_root, "conv", "tt", "residue.txt"))
     line_plot("residue_tt.png", [t * 1e6 for t in times], [v * 1e3 for v in levels],
               "time (us)", "VRESP - VRESN (mV)",
-              "Integrator output, five conversions (conv, tt, schematic)")
+              "Integrator output over the conv inputs (conv, tt, schematic, until the run stopped)")
 
 
 def settling_plot(run_root):
@@ -54,7 +54,7 @@ def settling_plot(run_root):
     start = 1.54e-6
     kept = [(t, v) for t, v in zip(times, levels) if start <= t <= start + 120e-9]
     line_plot("settling_tt.png", [(t - start) * 1e9 for t, _ in kept], [v * 1e3 for _, v in kept],
-              "time from phase 2 (ns)", "output step (mV)",
+              "time from 1.54 us (ns)", "output step (mV)",
               "Integrator step of 0.2 V (integ_settle, tt, 1.08 V, schematic)")
 
 

@@ -84,3 +84,13 @@ the logic; with its own estimate (20 fF against 12 fF) the latch settles at
 power-up and the bench reads 0.59 uA. A reset of the SR latch from PD would
 give it a defined state without relying on the loads, and is the better fix
 for the next revision of the comparator.
+
+2.8 Time step collapse at tt
+----------------------------
+
+In the clean-clone run with the second OTA the conv bench at tt stopped with
+'timestep too small' at 16.0 us, in the fourth conversion, and the slow and
+fast runs finished. The same deck with the first OTA had finished at all three
+corners, and reltol of 1e-4 was not tried on the whole run because it doubles
+the 35 CPU minutes. The cause is not found yet, so the function rows are on the
+pending list with the codes read so far.
