@@ -25,10 +25,9 @@ code.
 
 ## 1 Results
 
-The figures below are from the schematic (no block is drawn yet) and come from
-the run named in the last column. Limits are the specification's.
-
-The figures are listed in the following table. Where a row runs at both supply ends, the two values at a corner are given for 1.08 and 1.32 V.
+No block is drawn yet, so every figure below is from the schematic. Limits are
+the specification's. The figures are listed in the following table; where a row
+runs at both supply ends, the two values at a corner are for 1.08 and 1.32 V.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
