@@ -113,7 +113,7 @@ will carry it. No limit of the specification was eased.
      - In every cycle outside a frame's cycles 1 to 33 the reset is applied in
        phase 2, so the integrator is held from the phase 1 after the hold cycle
        until the next frame.
-     - Directed logic test (reset enable in idle cycles); conv idles for ten
+     - Directed logic test (reset enable in idle cycles); conv idles for about seven
        cycles before its first frame. A 10 ms idle at 85 C is not simulated.
    * - R14
      - A late SAR_VALID after an overrun could be combined with the next frame's

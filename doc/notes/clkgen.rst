@@ -10,7 +10,9 @@ from its complement. Each NOR also takes the other phase's delayed copy and PD,
 so a phase can rise only after the other's delayed copy has fallen, and PD
 holds both low. Four long-channel inverters (l = 1.5 um) delay each phase by
 about 3.3 ns, which gives the bottom-plate phases and a non-overlap of 3.8 to
-4.3 ns between phase 1 and phase 2 at every corner.
+4.3 ns between phase 1 and phase 2 at every corner (a clock check deck run
+with signoff sim at tt, slow and fast on 2026-12-20; the deck is not part of
+the project's benches).
 
 Every gated output comes from one gate cell. A transmission gate samples the
 logic's enable during the opposite phase and leaves it on an inverter's gate,
