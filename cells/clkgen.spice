@@ -7,36 +7,36 @@
 * ------------------------------------------------------------------------------
 
 .subckt clkgen_inv a y vdda vssa
-XMN y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum-length logic
-XMP y a vdda vdda sg13_lv_pmos w=1.1u l=0.13u ng=1   $ about equal edges
+XMN y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum-length logic
+XMP y a vdda vdda sg13_lv_pmos w=1.1u l=0.13u ng=1  $ about equal edges
 .ends clkgen_inv
 
 .subckt clkgen_drv a y vdda vssa
-XMN y a vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2   $ drives the switch gates of a phase
-XMP y a vdda vdda sg13_lv_pmos w=4.4u l=0.13u ng=4
+XMN y a vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2    $ drives the switch gates of a phase
+XMP y a vdda vdda sg13_lv_pmos w=4.4u l=0.13u ng=4  $ 2.2 times XMN, as in the inverter
 .ends clkgen_drv
 
-* Long-channel stage for the phase delay. At ff, 85 C a chain of four gives
-* about 1 ns, the least non-overlap that the top plates need.
+* Long-channel stage for the phase delay. At ff, 85 C a chain of four still
+* gives well over 1 ns, the least non-overlap that the top plates need.
 .subckt clkgen_slow a y vdda vssa
-XMN y a vssa vssa sg13_lv_nmos w=0.3u l=1.5u ng=1
-XMP y a vdda vdda sg13_lv_pmos w=0.6u l=1.5u ng=1
+XMN y a vssa vssa sg13_lv_nmos w=0.3u l=1.5u ng=1  $ 1.5 um length sets the phase delay
+XMP y a vdda vdda sg13_lv_pmos w=0.6u l=1.5u ng=1  $ twice XMN for the weaker PMOS
 .ends clkgen_slow
 
 .subckt clkgen_nor3 a b c y vdda vssa
-XMN1 y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN2 y b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN3 y c vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN1 y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as the inverter NMOS
+XMN2 y b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as XMN1
+XMN3 y c vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as XMN1
 XMP1 p1 a vdda vdda sg13_lv_pmos w=2u l=0.13u ng=2   $ three in series
-XMP2 p2 b p1 vdda sg13_lv_pmos w=2u l=0.13u ng=2
-XMP3 y c p2 vdda sg13_lv_pmos w=2u l=0.13u ng=2
+XMP2 p2 b p1 vdda sg13_lv_pmos w=2u l=0.13u ng=2     $ as XMP1
+XMP3 y c p2 vdda sg13_lv_pmos w=2u l=0.13u ng=2      $ as XMP1
 .ends clkgen_nor3
 
 .subckt clkgen_nor2 a b y vdda vssa
-XMN1 y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN2 y b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP1 p1 a vdda vdda sg13_lv_pmos w=1.6u l=0.13u ng=2   $ two in series
-XMP2 y b p1 vdda sg13_lv_pmos w=1.6u l=0.13u ng=2
+XMN1 y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1   $ as the inverter NMOS
+XMN2 y b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1   $ as XMN1
+XMP1 p1 a vdda vdda sg13_lv_pmos w=1.6u l=0.13u ng=2  $ two in series
+XMP2 y b p1 vdda sg13_lv_pmos w=1.6u l=0.13u ng=2     $ as XMP1
 .ends clkgen_nor2
 
 * The enable is sampled while hold is high and kept on the inverter's gate
@@ -45,11 +45,11 @@ XMP2 y b p1 vdda sg13_lv_pmos w=1.6u l=0.13u ng=2
 * one phase only, under 50 ns. Power-down clears the stored enable, so the
 * first phase after wake-up cannot act on a level that was never sampled.
 .subckt clkgen_gate enable hold holdb phaseb out pd vdda vssa
-XMN1 enable hold x vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMN3 x pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP1 enable holdb x vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMN2 xb x vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP2 xb x vdda vdda sg13_lv_pmos w=1.1u l=0.13u ng=1
+XMN1 enable hold x vssa sg13_lv_nmos w=0.3u l=0.13u ng=1   $ small pass device, holds one phase only
+XMN3 x pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1       $ power-down clear, no speed needed
+XMP1 enable holdb x vdda sg13_lv_pmos w=0.6u l=0.13u ng=1  $ twice XMN1 for the weaker PMOS
+XMN2 xb x vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1       $ as in clkgen_inv
+XMP2 xb x vdda vdda sg13_lv_pmos w=1.1u l=0.13u ng=1       $ as in clkgen_inv
 xout phaseb xb out vdda vssa clkgen_nor2
 .ends clkgen_gate
 

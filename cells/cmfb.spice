@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 
 .subckt cmfb_tg a b on onb vdda vssa
-XMN   a  on   b  vssa  sg13_lv_nmos w=2u   l=0.13u ng=1
-XMP   a  onb  b  vdda  sg13_lv_pmos w=4u   l=0.13u ng=1
+XMN   a  on   b  vssa  sg13_lv_nmos w=2u   l=0.13u ng=1    $ w=0.5u left a dead band at slow, 1.08 V
+XMP   a  onb  b  vdda  sg13_lv_pmos w=4u   l=0.13u ng=1    $ twice XMN, clears the same dead band
 .ends cmfb_tg
 
 * ------------------------------------------------------------------------------
@@ -18,53 +18,53 @@ XMP   a  onb  b  vdda  sg13_lv_pmos w=4u   l=0.13u ng=1
 .subckt cmfb outp outn vcmfb vcmo vbn ph1 ph2 pd vdda vssa
 
 * phase complements
-XMI1N ph1b ph1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI1P ph1b ph1 vdda vdda sg13_lv_pmos w=1u   l=0.13u ng=1
-XMI2N ph2b ph2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI2P ph2b ph2 vdda vdda sg13_lv_pmos w=1u   l=0.13u ng=1
+XMI1N ph1b ph1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum size, local complement only
+XMI1P ph1b ph1 vdda vdda sg13_lv_pmos w=1u   l=0.13u ng=1  $ twice the NMOS width, balanced edges
+XMI2N ph2b ph2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as XMI1N
+XMI2P ph2b ph2 vdda vdda sg13_lv_pmos w=1u   l=0.13u ng=1  $ as XMI1P
 
 * sense caps, bottom plate on the output
-XCSP  vcmfb outp cap_cmim w=5.8u l=5.8u                      $ 50 fF
-XCSN  vcmfb outn cap_cmim w=5.8u l=5.8u
-XCPSP outp  vssa cparasitic c=5f
-XCPSN outn  vssa cparasitic c=5f
+XCSP  vcmfb outp cap_cmim w=5.8u l=5.8u                    $ 50 fF
+XCSN  vcmfb outn cap_cmim w=5.8u l=5.8u                    $ as XCSP
+XCPSP outp  vssa cparasitic c=5f                           $ estimated bottom plate and route
+XCPSN outn  vssa cparasitic c=5f                           $ as XCPSP
 
 * divider on vcmfb, for common-mode phase margin in ph1
-XCDV  vcmfb vssa cap_cmim w=11.5u l=11.5u                    $ 0.2 pF
+XCDV  vcmfb vssa cap_cmim w=11.5u l=11.5u                  $ 0.2 pF
 
 * refresh caps, one pair per phase
 * Bottom plates face vbn and vcmfb, which sit within a few millivolts of each
 * other, so their parasitic carries almost no charge between phases.
-XCR1P r1pa r1pb cap_cmim w=5.8u l=5.8u                       $ 50 fF, refreshed in ph1
-XCR1N r1na r1nb cap_cmim w=5.8u l=5.8u
-XCR2P r2pa r2pb cap_cmim w=5.8u l=5.8u                       $ 50 fF, refreshed in ph2
-XCR2N r2na r2nb cap_cmim w=5.8u l=5.8u
-XCP1P r1pb vssa cparasitic c=5f
-XCP1N r1nb vssa cparasitic c=5f
-XCP2P r2pb vssa cparasitic c=5f
-XCP2N r2nb vssa cparasitic c=5f
+XCR1P r1pa r1pb cap_cmim w=5.8u l=5.8u                     $ 50 fF, refreshed in ph1
+XCR1N r1na r1nb cap_cmim w=5.8u l=5.8u                     $ as XCR1P
+XCR2P r2pa r2pb cap_cmim w=5.8u l=5.8u                     $ 50 fF, refreshed in ph2
+XCR2N r2na r2nb cap_cmim w=5.8u l=5.8u                     $ as XCR2P
+XCP1P r1pb vssa cparasitic c=5f                            $ estimated bottom plate and route
+XCP1N r1nb vssa cparasitic c=5f                            $ as XCP1P
+XCP2P r2pb vssa cparasitic c=5f                            $ as XCP1P
+XCP2N r2nb vssa cparasitic c=5f                            $ as XCP1P
 
 * refresh in ph1, transfer in ph2
-XS1  r1pa vcmo  ph1 ph1b vdda vssa cmfb_tg
-XS2  r1pb vbn   ph1 ph1b vdda vssa cmfb_tg
-XS3  r1na vcmo  ph1 ph1b vdda vssa cmfb_tg
-XS4  r1nb vbn   ph1 ph1b vdda vssa cmfb_tg
-XS5  r1pa outp  ph2 ph2b vdda vssa cmfb_tg
-XS6  r1pb vcmfb ph2 ph2b vdda vssa cmfb_tg
-XS7  r1na outn  ph2 ph2b vdda vssa cmfb_tg
-XS8  r1nb vcmfb ph2 ph2b vdda vssa cmfb_tg
+XS1  r1pa vcmo  ph1 ph1b vdda vssa cmfb_tg                 $ gate sized in cmfb_tg
+XS2  r1pb vbn   ph1 ph1b vdda vssa cmfb_tg                 $ as XS1
+XS3  r1na vcmo  ph1 ph1b vdda vssa cmfb_tg                 $ as XS1
+XS4  r1nb vbn   ph1 ph1b vdda vssa cmfb_tg                 $ as XS1
+XS5  r1pa outp  ph2 ph2b vdda vssa cmfb_tg                 $ as XS1
+XS6  r1pb vcmfb ph2 ph2b vdda vssa cmfb_tg                 $ as XS1
+XS7  r1na outn  ph2 ph2b vdda vssa cmfb_tg                 $ as XS1
+XS8  r1nb vcmfb ph2 ph2b vdda vssa cmfb_tg                 $ as XS1
 
 * refresh in ph2, transfer in ph1
-XS9  r2pa vcmo  ph2 ph2b vdda vssa cmfb_tg
-XS10 r2pb vbn   ph2 ph2b vdda vssa cmfb_tg
-XS11 r2na vcmo  ph2 ph2b vdda vssa cmfb_tg
-XS12 r2nb vbn   ph2 ph2b vdda vssa cmfb_tg
-XS13 r2pa outp  ph1 ph1b vdda vssa cmfb_tg
-XS14 r2pb vcmfb ph1 ph1b vdda vssa cmfb_tg
-XS15 r2na outn  ph1 ph1b vdda vssa cmfb_tg
-XS16 r2nb vcmfb ph1 ph1b vdda vssa cmfb_tg
+XS9  r2pa vcmo  ph2 ph2b vdda vssa cmfb_tg                 $ as XS1
+XS10 r2pb vbn   ph2 ph2b vdda vssa cmfb_tg                 $ as XS1
+XS11 r2na vcmo  ph2 ph2b vdda vssa cmfb_tg                 $ as XS1
+XS12 r2nb vbn   ph2 ph2b vdda vssa cmfb_tg                 $ as XS1
+XS13 r2pa outp  ph1 ph1b vdda vssa cmfb_tg                 $ as XS1
+XS14 r2pb vcmfb ph1 ph1b vdda vssa cmfb_tg                 $ as XS1
+XS15 r2na outn  ph1 ph1b vdda vssa cmfb_tg                 $ as XS1
+XS16 r2nb vcmfb ph1 ph1b vdda vssa cmfb_tg                 $ as XS1
 
 * power-down clamp
-XMPD vcmfb pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+XMPD vcmfb pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1     $ minimum length, power-down clamp only
 
 .ends cmfb
