@@ -99,10 +99,13 @@ alogic [dclk drst_n dpd dstart dd dtrack de9 de8 de7 de6 de5 de4 de3 de2 de1 de0
 +      [dsamp dzero drst dshrt ddac dstrb dtrk dready dbusy doverrun
 +       dcode_valid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 +       draw_valid dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] null assira_logic
-.model assira_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/assira_cosim.vvp"]
+* d_cosim adds its own delay to every output, 1 ns unless it is given, so it
+* is set here to a kit flip-flop's clock-to-output of 0.3 ns.
+.model assira_logic d_cosim delay=0.3n simulation="ivlng"
++      sim_args=["$ROOT/build/cosim/assira_cosim.vvp"]
 
-* Ideal bridges into the output stage of a register; the clock-to-output delay
-* is in the logic wrapper, so the bridge adds only its 0.1 ns edge.
+* Ideal bridges into the output stage of a register, adding only their
+* 0.1 ns edge.
 adac [dsamp dzero drst dshrt ddac dstrb dtrk] [samp_l zero_l rst_l shrt_l dac_l strb_l trk_l] logic_out
 adac2 [dready dbusy doverrun dcode_valid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 +      draw_valid dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0]

@@ -27,13 +27,11 @@ module assira_cosim (
   logic       sar_valid;
   logic [5:0] sar_code;
 
-  // A flip-flop's clock-to-output of the kit's cells, so that the analog side
-  // sees the enables move after the clock edge as it will on silicon.
-  localparam real CLOCK_TO_OUTPUT = 0.3;
-
-  assign #(CLOCK_TO_OUTPUT) pins_out = {samp, zero, rst, shrt, dac, strb, trk,
-                                        ready, busy, overrun,
-                                        code_valid, code, raw_valid, raw};
+  // The registers' clock-to-output is the d_cosim delay in the harness, which
+  // ngspice adds to every output whatever is written here.
+  assign pins_out = {samp, zero, rst, shrt, dac, strb, trk,
+                     ready, busy, overrun,
+                     code_valid, code, raw_valid, raw};
 
   // ---------------------------------------------------------------------------
   // Logic under test and its raw-code twin

@@ -11,8 +11,9 @@ SystemVerilog logic and a twin with the trim at zero inside ngspice through
 d_cosim and Icarus, and stands in for the chip's SAR with a transistor
 sampling switch, a 0.5 pF cap_cmim on each residue output and an ideal 6-bit
 quantisation. The logic's outputs reach the clock generator through
-register-sized transistor drivers. The logic wrapper adds a clock-to-output
-delay of 0.3 ns, the input bridges 10 ps and the output bridges a 0.1 ns edge.
+register-sized transistor drivers. The co-simulation delays every logic
+output by 0.3 ns, the clock-to-output of a kit flip-flop, the input bridges
+add 10 ps and the output bridges a 0.1 ns edge.
 
 2. Failures met
 ===============
@@ -89,8 +90,31 @@ for the next revision of the comparator.
 ----------------------------
 
 In the clean-clone run with the second OTA the conv bench at tt stopped with
-'timestep too small' at 16.0 us, in the fourth conversion, and the slow and
-fast runs finished. The same deck with the first OTA had finished at all three
-corners, and reltol of 1e-4 was not tried on the whole run because it doubles
-the 35 CPU minutes. The cause is not found yet, so the function rows are on the
-pending list with the codes read so far.
+'timestep too small' at 16.0078 us, in cycle 14 of the fifth frame, and the
+slow and fast runs finished. A rerun stopped at the same time point, so the
+stop is repeatable. ngspice named no node or device ('cause unrecorded'). The
+last 100 ns before the stop, saved node by node, show an ordinary cycle: the
+comparator had decided, the delayed phase 1 was rising through mid-rail, no
+logic input or output was switching, no junction was forward biased by more
+than 0.15 V, and the held residue (5.7 mV) was far from a quantizer step.
+The same frame converted first, from a fresh start, ran through.
+
+The stop appears to belong to one sequence of time points rather than to the
+circuit. In hand runs at tt (signoff sim, 2026-12-21) the same deck ran to the
+end, with codes within 1 LSB, with each of these changes: trapezoidal
+integration (11, 255, 511, 768, 1012), trtol of 7 for the XSPICE devices (12,
+255, 511, 768, 1011), and the logic's output delay corrected as in 2.9 (11,
+255, 511, 768, 1012). The last is the circuit as it now stands, and its conv
+bench keeps gear integration and reltol of 1e-3. The cause inside ngspice is
+not found, so a later change of the circuit or the benches can meet such a
+stop again. The next step is to rebuild ngspice with its step debugging
+enabled and rerun the stopping deck of the clean-clone run.
+
+2.9 Logic outputs 1 ns late
+---------------------------
+
+The enables reached the clock generator 1.38 ns after the clock crossed
+mid-rail, where the wrapper's 0.3 ns clock-to-output was meant. d_cosim adds
+its own output delay, 1 ns unless the model sets it, on top of any delay in
+the Verilog. The harness now sets the d_cosim delay to 0.3 ns and the wrapper
+has none.
