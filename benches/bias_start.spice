@@ -69,64 +69,15 @@ XCO3   vcmo   0      cap_cmim w=5.77u l=5.77u
 XCO4   vcmo   0      cap_cmim w=5.77u l=5.77u
 
 * ----------------------------------------------------------------------------
-* Run and figures
+* Run
 * ----------------------------------------------------------------------------
 
+* measure.py finds the release, the last output to settle and the currents
 .control
 save v(vdda) v(pd) v(vbp) v(vbpc) v(vbn) v(vbnc) v(vcmi) v(vcmo) i(vbias) i(vunit)
 tran 0.2n 2250n 0 1n
-
-let supply  = v(vdda)[0]
-let half    = supply/2
-let band    = 0.01*supply
-let last    = length(time) - 1
-let tend    = time[last]
-let release = vecmin(time + (v(pd) gt half))
-
-* window averages of the supply and unit currents
-let running  = (time ge tend - 200n)
-let shutdown = (time ge 150n)*(time le 245n)
-let idd_ua   = 1e6*mean(i(vbias)*running)/mean(running)
-let ipd_na   = 1e9*mean(i(vbias)*shutdown)/mean(shutdown)
-let iunit_ua = 1e6*mean(i(vunit)*running)/mean(running)
-
-* last sample outside the band, per output
-let vbp_v  = v(vbp)[last]
-let vbpc_v = v(vbpc)[last]
-let vbn_v  = v(vbn)[last]
-let vbnc_v = v(vbnc)[last]
-let vcmi_v = v(vcmi)[last]
-let vcmo_v = v(vcmo)[last]
-let outside = (abs(v(vbp)-vbp_v) gt band) + (abs(v(vbpc)-vbpc_v) gt band)
-let outside = outside + (abs(v(vbn)-vbn_v) gt band) + (abs(v(vbnc)-vbnc_v) gt band)
-let outside = outside + (abs(v(vcmi)-vcmi_v) gt band) + (abs(v(vcmo)-vcmo_v) gt band)
-let tlast = vecmax(time*(outside gt 0))
-
-let startup_ns = (tlast - release)*1e9
-
-* A dead core leaves every output at its off level, which would pass as settled
-* at once, so the figure is failed when the unit current is missing. An output
-* still moving in the last 100 ns fails it too.
-if release gt tend
-  let startup_ns = 99999
-end
-if iunit_ua < 1
-  let startup_ns = 99999
-end
-if tlast > tend - 100n
-  let startup_ns = 99999
-end
-
-echo "startup_ns = $&startup_ns"
-echo "idd_ua = $&idd_ua"
-echo "ipd_na = $&ipd_na"
-echo "iunit_ua = $&iunit_ua"
-echo "vbp_v = $&vbp_v"
-echo "vbpc_v = $&vbpc_v"
-echo "vbn_v = $&vbn_v"
-echo "vbnc_v = $&vbnc_v"
-echo "vcmi_v = $&vcmi_v"
-echo "vcmo_v = $&vcmo_v"
+set wr_singlescale
+wrdata startup.txt v(vdda) v(pd) v(vbp) v(vbpc) v(vbn) v(vbnc) v(vcmi) v(vcmo) i(vbias) i(vunit)
 .endc
 
 .end

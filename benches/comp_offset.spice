@@ -111,15 +111,21 @@ XCWQB qb     vssa cparasitic c=12f
 
 .control
 save vdda q qb strobe srcp srcn inp inn xdut.outp xdut.outn i(vdda)
+set wr_singlescale
 
 * ------------------------------------------------------------------------------
-* Offset from the rising ramp
+* Trip level from the rising ramp
 * ------------------------------------------------------------------------------
 
 tran 1n 20250n 0 10n
+let vid = v(srcp) - v(srcn)
+wrdata ramp.txt v(vdda) v(strobe) v(q) vid
+
+* The second run needs the trip level before measure.py runs, so it is found
+* here as well. measure.py takes the offset from ramp.txt and checks that the
+* pattern sits on it.
 let supply = v(vdda)[0]
 let half   = supply/2
-let vid    = v(srcp) - v(srcn)
 let bad    = 0
 
 * Samples that fail a condition are moved 1 s late before vecmin.
@@ -153,12 +159,9 @@ if bad = 0
   let below  = mean(vid*window)/mean(window)
   let trip   = (above + below)/2
 end
-let offset_mv = 1e3*trip
 
 * Plain variables survive the second run, which starts a new plot.
-set ramp_bad  = $&bad
-set offset_mv = $&offset_mv
-set trip      = $&trip
+set trip = $&trip
 
 * ------------------------------------------------------------------------------
 * Decision time, power and kickback about the trip level
@@ -170,87 +173,8 @@ alterparam trip = $trip
 reset
 tran 0.01n 1500n 0 1n
 linearize vdda q qb strobe srcp srcn inp inn xdut.outp xdut.outn i(vdda)
-
-let supply  = v(vdda)[0]
-let half    = supply/2
-let settled = 0.8*supply
-let never   = 1
-let bad     = $ramp_bad
-let vid     = v(srcp) - v(srcn)
-let split   = abs(v(xdut.outp) - v(xdut.outn))
-let qvalid  = abs(v(q) - v(qb))
-if time[length(time) - 1] < 1499n
-  let bad = 1
-end
-
-* strobe to q at +/-1 mV, q must change and follow the sign
-let decide = 0
-let k = 2
-while k < 8
-  let after  = time ge 100n + k*100n
-  let ts     = vecmin(time + never*(1 - after*(v(strobe) gt half)))
-  let window = (time ge ts - 2n)*(time le ts - 1n)
-  let before = mean(v(q)*window)/mean(window)
-  if k % 2 = 0
-    let tq = vecmin(time + never*(1 - (time ge ts)*(v(q) gt half)))
-    if before > half
-      let bad = 1
-    end
-  else
-    let tq = vecmin(time + never*(1 - (time ge ts)*(v(q) lt half)))
-    if before < half
-      let bad = 1
-    end
-  end
-  if tq - ts > 20n
-    let bad = 1
-  end
-  if tq - ts > decide
-    let decide = tq - ts
-  end
-  let k = k + 1
-end
-
-* Strobe to valid outputs at +/-10 uV. The direction of each decision is not
-* checked here because the trip level is known only to 0.2 mV.
-let decidesmall = 0
-let k = 8
-while k < 14
-  let after  = time ge 100n + k*100n
-  let ts     = vecmin(time + never*(1 - after*(v(strobe) gt half)))
-  let window = (time ge ts)*(time le ts + 44n)
-  let tsplit = vecmin(time + never*(1 - window*(split gt settled)))
-  let tlast  = vecmax(time*window*(qvalid lt settled))
-  let tvalid = tsplit
-  if tlast > tsplit
-    let tvalid = tlast
-  end
-  if tvalid - ts > 20n
-    let bad = 1
-  end
-  if tvalid - ts > decidesmall
-    let decidesmall = tvalid - ts
-  end
-  let k = k + 1
-end
-
-* supply and kickback over the six toggling decisions, kickback as the peak
-* differential and common-mode disturbance of the inputs
-let window  = (time ge 250n)*(time lt 850n)
-let power_uw       = -1e6*supply*mean(i(vdda)*window)/mean(window)
-let kickback_mv    = 1e3*vecmax(abs(v(inp) - v(inn) - vid)*window)
-let kickback_cm_mv = 1e3*vecmax(abs(v(inp) + v(inn) - v(srcp) - v(srcn))*window)/2
-let decide_ns      = 1e9*decide
-let decide_10uv_ns = 1e9*decidesmall
-
-if bad = 0
-  echo "offset_mv = $offset_mv"
-  echo "decide_ns = $&decide_ns"
-  echo "decide_10uv_ns = $&decide_10uv_ns"
-  echo "power_uw = $&power_uw"
-  echo "kickback_mv = $&kickback_mv"
-  echo "kickback_cm_mv = $&kickback_cm_mv"
-end
+wrdata pattern.txt v(vdda) v(strobe) v(q) v(qb) v(xdut.outp) v(xdut.outn)
++ v(srcp) v(srcn) v(inp) v(inn) i(vdda)
 .endc
 
 .end

@@ -106,70 +106,10 @@ tran 0.2n 5300n
 let vod = v(outp) - v(outn)
 let vid = v(sumn) - v(sump)
 
-* stair levels, averaged over the last 10 ns of ph2
-* Indices count 0.2 ns steps of the linearized vectors.
+* measure.py averages each stair on the 0.2 ns grid
 linearize vod vid
-let nstair = 36
-let vout = vector(nstair)
-let vin  = vector(nstair)
-let k = 0
-while k < nstair
-  let last  = 8970 + k*500
-  let first = last - 50
-  let vout[k] = mean(vod[first,last])
-  let vin[k]  = mean(vid[first,last])
-  let k = k + 1
-end
-
-* incremental gain between adjacent stairs
-let bad       = 0
-let gain_min  = 1e30
-let gain_zero = 0
-let mid_zero  = 1
-let counted   = 0
-let k = 0
-while k < nstair - 1
-  let dvout = vout[k+1] - vout[k]
-  let dvin  = vin[k+1] - vin[k]
-  let mid   = (vout[k+1] + vout[k])/2
-  let gain  = 1e-5
-  if dvin > 0
-    if dvout > 0
-      let gain = dvout/dvin
-    end
-  end
-  if abs(mid) <= 0.41
-    let counted = counted + 1
-    if gain < gain_min
-      let gain_min = gain
-    end
-  end
-  if abs(mid) < mid_zero
-    let mid_zero  = abs(mid)
-    let gain_zero = gain
-  end
-  let k = k + 1
-end
-
-* The walk must cover the whole range, or the figure is not printed.
-if vout[0] > -0.4
-  let bad = 1
-end
-if vout[nstair-1] < 0.4
-  let bad = 1
-end
-if counted < 32
-  let bad = 1
-end
-
-print vout vin
-
-if bad = 0
-  let gain_min_db  = 20*log10(gain_min)
-  let gain_zero_db = 20*log10(gain_zero)
-  echo "gain_min_db = $&gain_min_db"
-  echo "gain_zero_db = $&gain_zero_db"
-end
+set wr_singlescale
+wrdata staircase.txt vod vid
 .endc
 
 .end

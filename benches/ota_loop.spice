@@ -85,7 +85,7 @@ Lfb   fbsrc vcmfb 1G
 * ------------------------------------------------------------------------------
 
 .control
-set bad = 0
+set wr_singlescale
 
 * supply level for the phase sources
 op
@@ -108,26 +108,17 @@ foreach phase 1 2
   end
   op
 
-  * outputs must sit at vcmo and the summing nodes at vcmi
-  let cmerr  = 0.5*(v(outp) + v(outn)) - v(vcmo)
-  let dmerr  = v(outp) - v(outn)
-  let sumerr = 0.5*(v(sump) + v(sumn)) - v(vcmi)
-  if abs(cmerr) > 0.05
-    set bad = 1
-  end
-  if abs(dmerr) > 0.01
-    set bad = 1
-  end
-  if abs(sumerr) > 0.05
-    set bad = 1
-  end
+  * operating point, checked by measure.py
+  wrdata levels_ph{$phase}.txt v(outp) v(outn) v(vcmo) v(sump) v(sumn) v(vcmi)
 
   * mode 1 differential, mode 2 common
   foreach mode 1 2
     if $mode = 1
       set second = 180
+      set kind   = dm
     else
       set second = 0
+      set kind   = cm
     end
 
     * voltage injection
@@ -160,84 +151,12 @@ foreach phase 1 2
     let tv = {$vplot}.tv
     let loop = (tv*ti - 1)/(tv + ti + 2)
 
-    * unity crossing and phase margin
-    let mag   = db(loop)
-    let phs   = cph(loop)*180/pi
-    let freq  = real(frequency)
-    let count = length(freq)
-    let found = 0
-    let pm    = -999
-    let fu    = 0
-    let k = 0
-    while k < count - 1
-      if found = 0
-        if mag[k] >= 0
-          if mag[k+1] < 0
-            let frac  = mag[k]/(mag[k] - mag[k+1])
-            let fu    = freq[k]*(freq[k+1]/freq[k])^frac
-            let pm    = 180 + phs[k] + frac*(phs[k+1] - phs[k])
-            let found = 1
-          end
-        end
-      end
-      let k = k + 1
-    end
-    if found = 0
-      set bad = 1
-    end
-    if abs(phs[0]) > 45
-      set bad = 1
-    end
-    let lowgain = mag[0]
-    set pm = "$&pm"
-    set fu = "$&fu"
-    set lowgain = "$&lowgain"
-
-    if $mode = 1
-      if $phase = 1
-        set dmpm1 = "$pm"
-        set dmfu1 = "$fu"
-      else
-        set dmpm2 = "$pm"
-        set dmfu2 = "$fu"
-        set dmlow = "$lowgain"
-      end
-    else
-      if $phase = 1
-        set cmpm1 = "$pm"
-      else
-        set cmpm2 = "$pm"
-        set cmfu2 = "$fu"
-      end
-    end
+    * frequency, real and imaginary loop gain for measure.py
+    wrdata loop_{$kind}_ph{$phase}.txt loop
 
     alter @iinjp[acmag] = 0
     alter @iinjn[acmag] = 0
   end
-end
-
-* figures
-if $bad = 0
-  let dm_pm_ph1_deg = $dmpm1
-  let dm_pm_ph2_deg = $dmpm2
-  let dm_pm_deg     = min(dm_pm_ph1_deg, dm_pm_ph2_deg)
-  let cm_pm_ph1_deg = $cmpm1
-  let cm_pm_ph2_deg = $cmpm2
-  let cm_pm_deg     = min(cm_pm_ph1_deg, cm_pm_ph2_deg)
-  let ugf_mhz       = $dmfu2/1e6
-  let ugf_ph1_mhz   = $dmfu1/1e6
-  let cm_ugf_mhz    = $cmfu2/1e6
-  let dm_loop_gain_db = $dmlow
-  echo "dm_pm_deg = $&dm_pm_deg"
-  echo "cm_pm_deg = $&cm_pm_deg"
-  echo "dm_pm_ph1_deg = $&dm_pm_ph1_deg"
-  echo "dm_pm_ph2_deg = $&dm_pm_ph2_deg"
-  echo "cm_pm_ph1_deg = $&cm_pm_ph1_deg"
-  echo "cm_pm_ph2_deg = $&cm_pm_ph2_deg"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "ugf_ph1_mhz = $&ugf_ph1_mhz"
-  echo "cm_ugf_mhz = $&cm_ugf_mhz"
-  echo "dm_loop_gain_db = $&dm_loop_gain_db"
 end
 .endc
 

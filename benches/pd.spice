@@ -20,12 +20,7 @@ vinn vinn_src 0 {vcm-0.2}
 .control
 save i(vvdda) v(ready)
 tran 2n 2u uic
-let ipd = -1
-meas tran ivdda avg i(vvdda) from=1000n to=2000n
-meas tran vready max v(ready) from=100n to=2000n
-let ipd = -ivdda*1e6
-if vready < 0.1
-  echo "vdda_ua = $&ipd"
-end
+set wr_singlescale
+wrdata sleep.txt i(vvdda) v(ready)
 .endc
 .end

@@ -19,13 +19,7 @@ vinn vinn_src 0 {vcm-0.05}
 .control
 save i(vvdda) v(vdda) v(busy) v(vhalf)
 tran 2n 7.9u uic
-let pw = -1
-meas tran ivdda avg i(vvdda) from=4400n to=7800n
-meas tran vsupply avg v(vdda) from=4400n to=7800n
-meas tran tbusy when v(busy)=v(vhalf) rise=1
-let pw = -ivdda*vsupply*1e6
-if tbusy < 1.1u
-  echo "vdda_uw = $&pw"
-end
+set wr_singlescale
+wrdata supply.txt i(vvdda) v(vdda) v(busy) v(vhalf)
 .endc
 .end

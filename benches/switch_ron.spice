@@ -128,114 +128,17 @@ save mid_force cmi_force rh_force rl_force
 + transfer_sump transfer_sumn transfer_vrh transfer_vrl
 + transfer_c1pt transfer_c1nt transfer_c1pb transfer_c1nb
 + dac_vrh dac_vrl dac_c1pb dac_c1nb short_c1pb short_c1nb
-let points = 0
 tran 1n 700n
+
+* measure.py reads every switch 1 ns before its phase ends, on the 1 ns grid
 linearize
-let points = length(v(mid_force))
-
-* Every switch is read 1 ns before its phase ends, from the 1 ns grid. The
-* force drop is floored at 1 uV, so an open switch reads about 2e9 ohm.
-let rforce = 20k
-let floor = 1u
-let lowest = 0
-foreach name ron_samp ron_bottom ron_output ron_vrh ron_vrl ron_top_vcmi ron_top_sum ron_reset
-  let $name = 0
-end
-
-let cycle = 0
-while cycle < 7
-
-  * first phase
-  let point = cycle * 100 + 45
-  let fm = v(mid_force)[point]
-  let fc = v(cmi_force)[point]
-  let va = v(sample_vinp)[point]
-  let vb = v(sample_c1pb)[point]
-  let vc = v(sample_vinn)[point]
-  let vd = v(sample_c1nb)[point]
-  let ve = v(sample_vcmi)[point]
-  let vf = v(sample_c1pt)[point]
-  let vg = v(sample_c1nt)[point]
-  let vh = v(short_c1pb)[point]
-  let vi = v(short_c1nb)[point]
-  let r1 = rforce * (vb - va) / max(fm - vb, floor)
-  let r2 = rforce * (vd - vc) / max(fm - vd, floor)
-  let r3 = rforce * (vf - ve) / max(fc - vf, floor)
-  let r4 = rforce * (vg - ve) / max(fc - vg, floor)
-  let r5 = rforce * (vi - vh) / max(fm - vi, floor)
-  let ron_samp     = max(ron_samp, max(r1, r2))
-  let ron_top_vcmi = max(ron_top_vcmi, max(r3, r4))
-  let ron_bottom   = max(ron_bottom, r5)
-  let lowest = min(lowest, min(min(r1, r2), min(min(r3, r4), r5)))
-
-  * second phase
-  let point = cycle * 100 + 95
-  let fm = v(mid_force)[point]
-  let fc = v(cmi_force)[point]
-  let fh = v(rh_force)[point]
-  let fl = v(rl_force)[point]
-  let va = v(sample_vcmi)[point]
-  let vb = v(sample_sump)[point]
-  let vc = v(sample_sumn)[point]
-  let vd = v(sample_outp)[point]
-  let ve = v(sample_outn)[point]
-  let vf = v(transfer_sump)[point]
-  let vg = v(transfer_c1pt)[point]
-  let vh = v(transfer_sumn)[point]
-  let vi = v(transfer_c1nt)[point]
-  let ha = v(transfer_vrh)[point]
-  let hb = v(transfer_c1pb)[point]
-  let hc = v(dac_vrh)[point]
-  let hd = v(dac_c1nb)[point]
-  let la = v(transfer_vrl)[point]
-  let lb = v(transfer_c1nb)[point]
-  let lc = v(dac_vrl)[point]
-  let ld = v(dac_c1pb)[point]
-  let sa = v(short_c1pb)[point]
-  let sb = v(short_c1nb)[point]
-  let r1  = rforce * (vb - va) / max(fc - vb, floor)
-  let r2  = rforce * (vc - va) / max(fc - vc, floor)
-  let r3  = rforce * (ve - vd) / max(fm - ve, floor)
-  let r4  = rforce * (vg - vf) / max(fc - vg, floor)
-  let r5  = rforce * (vi - vh) / max(fc - vi, floor)
-  let r6  = rforce * (hb - ha) / max(fh - hb, floor)
-  let r7  = rforce * (hd - hc) / max(fh - hd, floor)
-  let r8  = rforce * (lb - la) / max(fl - lb, floor)
-  let r9  = rforce * (ld - lc) / max(fl - ld, floor)
-  let r10 = rforce * (sb - sa) / max(fm - sb, floor)
-  let ron_reset   = max(ron_reset, max(r1, r2))
-  let ron_output  = max(ron_output, r3)
-  let ron_top_sum = max(ron_top_sum, max(r4, r5))
-  let ron_vrh     = max(ron_vrh, max(r6, r7))
-  let ron_vrl     = max(ron_vrl, max(r8, r9))
-  let ron_bottom  = max(ron_bottom, r10)
-  let lowest = min(lowest, min(min(min(r1, r2), min(r3, r4)), min(min(r5, r6), min(r7, r8))))
-  let lowest = min(lowest, min(r9, r10))
-
-  let cycle = cycle + 1
-end
-
-* A negative reading or a run cut short prints 1e6 kohm for every class.
-foreach name ron_samp ron_bottom ron_output ron_vrh ron_vrl ron_top_vcmi ron_top_sum ron_reset
-  if points < 701
-    let $name = 1e9
-  end
-  if lowest < 0
-    let $name = 1e9
-  end
-  let $name = min($name / 1k, 1e6)
-end
-let ron_max = max(ron_samp, max(ron_bottom, ron_output))
-
-echo "ron_samp_kohm = $&ron_samp"
-echo "ron_bottom_kohm = $&ron_bottom"
-echo "ron_output_kohm = $&ron_output"
-echo "ron_vrh_kohm = $&ron_vrh"
-echo "ron_vrl_kohm = $&ron_vrl"
-echo "ron_top_vcmi_kohm = $&ron_top_vcmi"
-echo "ron_top_sum_kohm = $&ron_top_sum"
-echo "ron_reset_kohm = $&ron_reset"
-echo "ron_max_kohm = $&ron_max"
+set wr_singlescale
+wrdata levels.txt mid_force cmi_force rh_force rl_force
++ sample_vinp sample_vinn sample_vcmi sample_outp sample_outn
++ sample_c1pb sample_c1nb sample_c1pt sample_c1nt sample_sump sample_sumn
++ transfer_sump transfer_sumn transfer_vrh transfer_vrl
++ transfer_c1pt transfer_c1nt transfer_c1pb transfer_c1nb
++ dac_vrh dac_vrl dac_c1pb dac_c1nb short_c1pb short_c1nb
 .endc
 
 .end

@@ -149,8 +149,8 @@ make this repeatable, but a change to the cell or the testbench can bring a
 stop back.
 
 An aborted transient still left vectors behind, and one stopped sample
-printed an offset from them. The testbench now checks the final time of each
-run.
+printed an offset from them. benches/measure.py now checks the final time of
+each run from the waveforms that the testbench writes.
 
 The first testbench limited the step to 0.1 ns and ran both ramps, which took
 5 min at tt. The ramp run now allows 10 ns steps between strobes.

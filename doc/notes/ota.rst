@@ -107,9 +107,11 @@ differential output from -0.4375 V to +0.4375 V in 36 stairs of 25 mV, one
 clock cycle each. Output and input are averaged over the last 10 ns of ph2 in
 each stair. gain_min_db is the least incremental gain of the intervals whose
 midpoint lies within 0.41 V of zero, and gain_zero_db is the interval
-centred on zero. The figure is not printed if the walk fails to cover
-+/-0.4 V. A step with a falling input or output is printed as -100 dB. The
-deck also prints the stair table, which is the DC transfer curve of the OTA.
+centred on zero. The deck writes the two waveforms to staircase.txt in its
+run folder, and benches/measure.py takes the figures from them. The figure is
+not printed if the walk fails to cover +/-0.4 V. A step with a falling input
+or output counts as -100 dB. The staircase file holds the DC transfer curve of
+the OTA.
 
 ota_loop runs an AC analysis for each phase with the switch transistors at
 their phase levels. Phase 1 has C2 and the C1 top plates on vcmi. Phase 2
@@ -121,8 +123,10 @@ source on each side), driven in antiphase for the differential loop and in
 phase for the common-mode loop. The summing nodes and vcmfb have no DC path,
 so 1 GH chokes give them the levels to which the switched circuit settles.
 C2 holds vcmo - vcmi, and vcmfb is set so that the sense caps hold
-vcmo - vbn. The bench checks the operating point before the AC runs and
-prints nothing if the outputs are more than 50 mV from vcmo.
+vcmo - vbn. The deck writes each phase's operating point and loop gains to
+its run folder, and benches/measure.py prints no figure if the outputs are
+more than 50 mV from vcmo, more than 10 mV apart, or the summing nodes more
+than 50 mV from vcmi.
 
 5. Performance
 ==============
