@@ -46,7 +46,7 @@ def residue_plot(run_root):
     times, levels = measure.read_waveform(find(run_root, "conv", "tt", "residue.txt"))
     line_plot("residue_tt.png", [t * 1e6 for t in times], [v * 1e3 for v in levels],
               "time (us)", "VRESP - VRESN (mV)",
-              "Integrator output over the conv inputs (conv, tt, schematic, until the run stopped)")
+              "Integrator output over the five conv inputs (conv, tt, schematic)")
 
 
 def settling_plot(run_root):

@@ -113,8 +113,11 @@ enabled and rerun the stopping deck of the clean-clone run.
 2.9 Logic outputs 1 ns late
 ---------------------------
 
-The enables reached the clock generator 1.38 ns after the clock crossed
-mid-rail, where the wrapper's 0.3 ns clock-to-output was meant. d_cosim adds
-its own output delay, 1 ns unless the model sets it, on top of any delay in
-the Verilog. The harness now sets the d_cosim delay to 0.3 ns and the wrapper
-has none.
+In a hand run of the conv deck at tt with its nodes saved (signoff sim,
+2026-12-21), the enables reached the clock generator 1.38 ns after the clock
+crossed mid-rail, where the wrapper's 0.3 ns clock-to-output was meant.
+d_cosim adds its own output delay, 1 ns unless the model sets it, on top of
+any delay in the Verilog. The harness now sets the d_cosim delay to 0.3 ns and
+the wrapper has none. A hand run of the harness at tt (signoff sim,
+2026-12-21) reads the enables 0.37 to 0.38 ns after the clock crossing: 10 ps
+of input bridge, 0.3 ns of register and half the output bridge's edge.

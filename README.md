@@ -37,15 +37,15 @@ runs at both supply ends, the two values at a corner are for 1.08 and 1.32 V.
 | Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | 350 | 228 | 306 |
 | Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | 24.4 / 20.4 | 38.6 / 20.9 | 17.0 / 15.1 |
 | Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | 2.75 | | |
-| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | stopped, see below | 1 | 2 |
-| Same, raw code (T = 0) | conv.raw_max_error_lsb | reported | stopped | 1 | 2 |
-| Conversion start after PD release | wake.start_ns | ≤ 1000 ns | 865 | 865 | 865 |
+| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | 1 | 1 | 2 |
+| Same, raw code (T = 0) | conv.raw_max_error_lsb | reported | 1 | 1 | 2 |
+| Conversion start after PD release | wake.start_ns | ≤ 1000 ns | 864 | 864 | 864 |
 | First conversion against a settled one | wake.first_error_lsb | ≤ 1 LSB | 0 | 1 | 0 |
 | Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | 242 | | |
 | Power-down current | pd.vdda_ua | ≤ 1 µA | | | 0.59 |
 | Mid-rail switch on-resistance (own row) | switch_ron.ron_max_kohm | ≤ 5 kΩ | 0.55 | | |
 
-Every figure is from the schematic, with estimated wire loads, in the run of `.ci/run` on a clean clone of commit 6f4c6de on 2026-12-21 (`signoff run signoff/assira.toml`, report in build/signoff/assira). The conv bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and +0.39 V back to back with the trim at T = 22. It gave 12, 255, 512, 768 and 1011 at slow and 10, 254, 511, 769 and 1013 at fast, against the ideal 12, 256, 512, 768 and 1011, with equal raw and corrected codes. At tt the run stopped with 'timestep too small' at 16.0 µs, in the fourth conversion, after reading 11, 255 and 511, so the function rows are on the pending list. An earlier tt run with the first OTA (signoff sim of conv at tt, 2026-12-20) read all five codes within 1 LSB. The settling time counts from the step, when the bottom plates move (ph2d_shrt), which is 2.8 to 3.8 ns after phase 2 starts. The slow-corner settling has 1.4 ns of margin and the wake row at the slow corner sits at its limit, both on the schematic.
+Every figure is from the schematic, with estimated wire loads, in the run of `.ci/run` on a clean clone of commit 7b5f4bd on 2026-12-21 (`signoff run signoff/assira.toml`, report in build/signoff/assira), and each is computed by `benches/measure.py` from what its bench wrote. The conv bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and +0.39 V back to back with the trim at T = 22. It gave 11, 255, 511, 768 and 1012 at tt, 12, 255, 512, 768 and 1011 at slow and 10, 254, 511, 769 and 1013 at fast, against the ideal 12, 256, 512, 768 and 1011, with equal raw and corrected codes. The settling time counts from the step, when the bottom plates move (ph2d_shrt), which is 2.8 to 3.8 ns after phase 2 starts. The slow-corner settling has 1.4 ns of margin and the wake row at the slow corner sits at its limit, both on the schematic.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which the sign-off prints.
@@ -57,7 +57,7 @@ the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the logic for ngspice and converts the five DC inputs at tt, printing each code, raw and corrected (about 35 CPU minutes) |
+| `make convert` | builds the logic for ngspice and converts the five DC inputs at tt, printing each code, raw and corrected (about 30 CPU minutes) |
 | `make test` | installs pytest, runs the project's own tests, then the whole sign-off |
 
 `make bench BENCH=ota_dc CORNER=slow` runs one bench at one corner.
@@ -77,7 +77,7 @@ failed is on the pending list.
 | `cells/` | one SPICE subcircuit per block, and the levels `integrator.spice` and `assira.spice` |
 | `rtl/` | the logic in SystemVerilog, one module per file |
 | `tb/assira_cosim.sv` | the logic, a raw-code twin and a bench SAR, as ngspice runs them |
-| `benches/` | ngspice testbenches, the whole-circuit harness and `measure.py` |
+| `benches/` | ngspice testbenches, the whole-circuit harness and `measure.py`, which computes every figure from what the benches write |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | measurement tests, directed logic cases and the planted fault |
 | `doc/` | design review findings and the design notes of each block |
