@@ -23,7 +23,7 @@ XW1 strobe vssa cparasitic c=10f      $ clock generator to comparator
 XW2 d      vssa cparasitic c=20f      $ latch to the DAC drivers and across to the logic
 XW3 db     vssa cparasitic c=12f      $ latch to the DAC drivers only
 XW4 vcmi   vssa cparasitic c=20f      $ bias to the switches across the core
-XW5 vbp    vssa cparasitic c=15f
-XW6 vbn    vssa cparasitic c=15f
+XW5 vbp    vssa cparasitic c=15f      $ bias to the OTA and boosters
+XW6 vbn    vssa cparasitic c=15f      $ bias to the CMFB across the core
 
 .ends assira

@@ -18,12 +18,12 @@ xcmfb outp outn vcmfb vcmo vbn ph1 ph2 pd vdda vssa cmfb
 * ------------------------------------------------------------------------------
 
 XW1 sump vssa cparasitic c=6f     $ 60 um of Metal2 from the array to the OTA
-XW2 sumn vssa cparasitic c=6f
+XW2 sumn vssa cparasitic c=6f     $ as XW1
 XW3 c1pt vssa cparasitic c=4f     $ top plates to their switches
-XW4 c1nt vssa cparasitic c=4f
+XW4 c1nt vssa cparasitic c=4f     $ as XW3
 XW5 c1pb vssa cparasitic c=8f     $ bottom plates to the input and DAC switches
-XW6 c1nb vssa cparasitic c=8f
+XW6 c1nb vssa cparasitic c=8f     $ as XW5
 XW7 outp vssa cparasitic c=15f    $ outputs across the core to the comparator and pins
-XW8 outn vssa cparasitic c=15f
+XW8 outn vssa cparasitic c=15f    $ as XW7
 
 .ends integrator
