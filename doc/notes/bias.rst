@@ -78,8 +78,9 @@ The bias_start bench releases pd through 1 kohm with a 0.5 ns edge after
 250 ns of power-down. Each output is loaded by the OTA and CMFB devices that
 it drives and a 50 fF route. The start-up time runs from pd crossing vdda/2
 until every output stays within 1% of vdda of its value at 2 us after
-release. The figures of the schematic at the corner supplies are listed in
-the following table.
+release. The figures of the schematic at the corner supplies, from the
+clean-clone run of commit 7b5f4bd on 2026-12-21 (signoff run
+signoff/assira.toml), are listed in the following table.
 
 =========  ======  ======  ======
 Corner     tt      slow    fast
@@ -100,8 +101,9 @@ vcmo (V)   0.599   0.540   0.660
 Start-up is in ns and iunit is the current of one cascoded vbp unit in uA.
 At tt the block draws 29.3 uW. vbpc and vbnc settle last at tt.
 
-An operating point of the OTA with this bias at zero output gives the
-margins in the following table, in mV.
+An operating point of the OTA with this bias at zero output, in a hand run
+whose deck is not one of the project's benches, gives the margins in the
+following table, in mV.
 
 =================  ====  ====  ====  ====  ====  ====
 Corner             tt    tt    slow  slow  fast  fast

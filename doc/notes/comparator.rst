@@ -98,8 +98,9 @@ CPU time (s)           37      40      36      35
 Power is taken over decisions that change q every cycle, so 2.14 uW at tt is
 214 fJ per decision against the 15 uW budget.
 
-The mismatch run at tt (30 samples, signoff seeds) is summarised in the
-following table.
+The mismatch run at tt (30 samples, signoff seeds) of the clean-clone run of
+commit 7b5f4bd on 2026-12-21 (signoff run signoff/assira.toml) is summarised
+in the following table.
 
 =====================  ======  ======  ======  ======
 Figure                 sigma   mean    least   most
@@ -111,8 +112,8 @@ power (uW)                     2.14    2.13    2.16
 =====================  ======  ======  ======  ======
 
 The sigma of 2.75 mV is within the 4 mV design budget and the
-specification's 10 mV. The 30 samples took 14.4 min of CPU time, about 29 s
-each.
+specification's 10 mV. In that run the 30 samples took 17.6 min of wall
+time on a fully loaded machine, 29 to 43 s each with the post script.
 
 A version of the testbench that follows the rising ramp with a falling one
 found the same trip strobes in both directions at tt, slow and fast and at

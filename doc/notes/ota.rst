@@ -131,9 +131,10 @@ than 50 mV from vcmi.
 5. Performance
 ==============
 
-The gain and settling figures of the schematic with the bias block are
-listed in the following table. The ota_dc figures are in dB and the settling
-of the integ_settle bench in ns.
+The gain and settling figures of the schematic with the bias block, from
+the clean-clone run of commit 7b5f4bd on 2026-12-21 (signoff run
+signoff/assira.toml), are listed in the following table. The ota_dc figures
+are in dB and the settling of the integ_settle bench in ns.
 
 =================  =====  =====  =====  =====  =====  =====
 Corner             tt     tt     slow   slow   fast   fast
@@ -141,11 +142,11 @@ vdda (V)           1.08   1.32   1.08   1.32   1.08   1.32
 =================  =====  =====  =====  =====  =====  =====
 gain_min_db        66.0   69.6   68.7   70.2   60.7   67.1
 gain_zero_db       68.1   70.6   70.2   71.1   65.8   68.3
-settle_ns          35.4   35.6   41.3   36.4   23.3   24.7
+settle_ns          24.4   20.4   38.6   20.9   17.0   15.1
 =================  =====  =====  =====  =====  =====  =====
 
-The ota_loop figures at the corner supply are listed in the following table,
-with the phase margins in degrees.
+The ota_loop figures of the same run at the corner supply are listed in the
+following table, with the phase margins in degrees.
 
 =================  =====  =====  =====
 Corner             tt     slow   fast
@@ -162,8 +163,8 @@ dm_loop_gain_db    63.1   64.3   61.1
 
 The output common mode after pd falls was measured with the integrator held
 in its reset state (summing nodes on vcmi, outputs shorted in ph2) and the
-clocks running, sampled at the end of each ph2. This bench is not one of the
-project's benches. The times from pd falling until the output common mode
+clocks running, sampled at the end of each ph2, in a hand run whose deck is
+not one of the project's benches. The times from pd falling until the output common mode
 and vcmo stay within 5 mV of their final values are listed in the following
 table, in ns.
 

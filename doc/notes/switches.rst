@@ -129,7 +129,10 @@ steps once a cycle through seven values across the range of its class. About
 above the level, and the resistance is read 1 ns before its phase ends. The
 worst value per class over both sides and all levels is printed in kohm, and
 ron_max_kohm is the worst of the three bootstrapped classes. The figures of
-the schematic are listed in the following table.
+the schematic are listed in the following table. The tt column is from the
+clean-clone run of commit 7b5f4bd on 2026-12-21 (signoff run
+signoff/assira.toml), and the slow and fast columns from runs of signoff sim
+at those corners.
 
 ======================  ======  ======  ======
 Figure (kohm)           tt      slow    fast
