@@ -33,9 +33,10 @@ XMN2B  stack2   vbn      vssa     vssa   sg13_lv_nmos w=4u    l=1u    ng=1  $ as
 * ----------------------------------------------------------------------------
 
 * The kick capacitor lifts start as pdb rises, so the core is forced on
-* without waiting for the 0.14 uA pull-up. The weak sense device holds start
-* until vbn is within about 40 mV of its final value, and while start is high
-* vbp and vbpc are pulled down so that their diodes settle them from below.
+* without waiting for the 0.14 uA pull-up. The weak sense device pulls start
+* below 0.3 V once vbn is within 15 mV of its final value, and while start is
+* high vbp and vbpc are pulled down so that their diodes settle them from
+* below. start then rests below 80 mV, far under the switches' threshold.
 XMS1   pgate    start    vssa     vssa   sg13_lv_nmos w=0.3u  l=0.5u  ng=1  $ narrow, start-up pull on pgate only
 XMS2   start    pd       vdda     vdda   sg13_lv_pmos w=0.15u l=40u   ng=1  $ 0.14 uA at tt
 XMS3   start    vbn      vssa     vssa   sg13_lv_nmos w=0.3u  l=2u    ng=1  $ W/L 1/27 of a unit sink

@@ -101,6 +101,11 @@ vcmo (V)   0.599   0.540   0.660
 Start-up is in ns and iunit is the current of one cascoded vbp unit in uA.
 At tt the block draws 29.3 uW. vbpc and vbnc settle last at tt.
 
+A hand run of the bias_start deck with the start node saved (signoff sim at
+tt, slow and fast, 2026-12-21) shows start falling below 0.3 V 92, 470 and
+48 ns after release, with vbn then within 3, 3 and 15 mV of its final value.
+start then rests at 42, 74 and 39 mV.
+
 An operating point of the OTA with this bias at zero output, in a hand run
 whose deck is not one of the project's benches, gives the margins in the
 following table, in mV.
