@@ -31,18 +31,19 @@ XRW6   vcmo   0      cparasitic c=50f
 * drains held at mid-supply
 vout   out    0      {vdd/2}
 
-* vbp: 19 plain sources (tail, booster tails and reference) and 12 under cascodes
-XPT    out    vbp    vdda   vdda   sg13_lv_pmos w=16u l=1u ng=1 m=19
+* vbp: 23 plain sources (tail, booster tails and reference) and 8 under cascodes
+XPT    out    vbp    vdda   vdda   sg13_lv_pmos w=16u l=1u ng=1 m=23
 XPS1   ps1    vbp    vdda   vdda   sg13_lv_pmos w=16u l=1u ng=1
-XPS2   ps2    vbp    vdda   vdda   sg13_lv_pmos w=16u l=1u ng=1 m=11
+XPS2   ps2    vbp    vdda   vdda   sg13_lv_pmos w=16u l=1u ng=1 m=7
 
-* vbpc: 12 cascodes, one of them through the unit ammeter
-XPC1   pc1    vbpc   ps1    vdda   sg13_lv_pmos w=16u l=0.5u ng=1
-XPC2   out    vbpc   ps2    vdda   sg13_lv_pmos w=16u l=0.5u ng=1 m=11
+* vbpc: 16 cascode fingers at half density, two over each source, two of them
+* through the unit ammeter
+XPC1   pc1    vbpc   ps1    vdda   sg13_lv_pmos w=16u l=0.5u ng=1 m=2
+XPC2   out    vbpc   ps2    vdda   sg13_lv_pmos w=16u l=0.5u ng=1 m=14
 vunit  pc1    out    0
 
-* vbnc: the booster reference cascode on a unit sink
-XNC1   out    vbnc   ns1    0      sg13_lv_nmos w=8u l=0.5u ng=1
+* vbnc: the booster reference's three-quarter cascode on a unit sink
+XNC1   out    vbnc   ns1    0      sg13_lv_nmos w=6u l=0.5u ng=1
 XNS1   ns1    vsink  0      0      sg13_lv_nmos w=4u l=1u ng=1
 
 * vbn: 26 folding sinks

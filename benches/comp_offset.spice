@@ -90,7 +90,7 @@ XCN   inn   vssa cap_cmim w=23u l=23u
 * Comparator and its loads
 * ------------------------------------------------------------------------------
 
-Xdut  inp inn strobe q qb vdda vssa comparator
+Xdut  inp inn strobe vssa q qb vdda vssa comparator
 
 * DAC gate input, logic input and 12 fF of wire on each output
 XLDN1 dacq   q    vssa vssa sg13_lv_nmos w=1u   l=0.13u ng=1 mm_ok=0

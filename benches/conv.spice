@@ -45,7 +45,7 @@ vmr mr 0 {vrh-vrl}
 
 .control
 save v(code) v(raw) v(code_valid) v(raw_valid) v(vhalf) v(m1) v(m2) v(m3) v(m4) v(m5) v(mr)
-+ v(xdut.xint.sump) v(xdut.xint.sumn) v(vresp) v(vresn)
++ v(xdut.xint.sump) v(xdut.xint.sumn) v(xdut.vcmi) v(vresp) v(vresn)
 tran 2n 21.5u uic
 
 * residue waveform for the datasheet's plot, left in the run folder
@@ -53,12 +53,13 @@ let residue = v(vresp) - v(vresn)
 set wr_singlescale
 wrdata residue.txt residue
 
-* summing-node common mode at the start of the first frame's cycle 1
-let sumcm1 = -1
-meas tran sump1 find v(xdut.xint.sump) at=1100.5n
-meas tran sumn1 find v(xdut.xint.sumn) at=1100.5n
-let sumcm1 = (sump1 + sumn1)/2
-echo "sum_cm_cycle1_v = $&sumcm1"
+* summing nodes and VCMI at the start of the first frame's cycle 1
+meas tran sum_p_cycle1_v find v(xdut.xint.sump) at=1100.5n
+meas tran sum_n_cycle1_v find v(xdut.xint.sumn) at=1100.5n
+meas tran vcmi_cycle1_v find v(xdut.vcmi) at=1100.5n
+echo "sum_p_cycle1_v = $&sum_p_cycle1_v"
+echo "sum_n_cycle1_v = $&sum_n_cycle1_v"
+echo "vcmi_cycle1_v = $&vcmi_cycle1_v"
 
 * Codes are read on the falling edge of their valid strobe and handed, with the
 * inputs, to measure.py. Each code is cleared first, so a measure that finds

@@ -5,7 +5,12 @@ integ_settle: integrator settling after a 0.2 V differential output step
 
 .option method=gear reltol=1e-4 vntol=1e-7
 
+* The levels and blocks around the integrator; signoff replaces those that a
+* configuration lists with its own netlists.
 .include cells/integrator.spice
+.include cells/bias.spice
+.include cells/clkgen.spice
+.include cells/comparator.spice
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -64,7 +69,7 @@ xclk  clk pd samp zero rst shrt dac strb trk ph1 ph2 ph1d_samp ph1d_zero
 +     ph2_rst ph2d_shrt ph2d_dac strobe track vdda 0 clkgen
 xint  vinp vinn vrh vrl vcmi vcmo vbp vbpc vbn vbnc outp outn d db
 +     ph1 ph2 ph1d_samp ph1d_zero ph2_rst ph2d_shrt ph2d_dac pd vdda 0 integrator
-xcmp  outp outn strobe d db vdda 0 comparator
+xcmp  outp outn strobe pd d db vdda 0 comparator
 
 * residue sampling switches and capacitors of the SAR
 xtinv track trackb vdda settle_inverter

@@ -31,7 +31,12 @@ BIAS_OUTPUTS         = ("vbp", "vbpc", "vbn", "vbnc", "vcmi", "vcmo")
 SLEEP_WINDOW_S       = (1000e-9, 2000e-9)
 READY_WINDOW_S       = (100e-9, 2000e-9)
 READY_LOW_V          = 0.1
-FRAME_WINDOW_S       = (4400e-9, 7800e-9)
+FRAME_WINDOW_S       = (1000e-9, 4400e-9)
+CLOCK_PERIOD_S       = 100e-9
+CYCLE_END_BEFORE_S   = 1e-9        # before the rising clock edge
+SETTLED_FRAME_END_S  = 6.7e-6      # second frame's cycle 32, from the first's start
+SETTLED_WINDOW_S     = 1e-6
+CM_BAND_V            = 5e-3
 BUSY_BY_S            = 1.1e-6
 
 # OTA staircase
@@ -434,9 +439,12 @@ def conv(values, run_dir):
     inputs = [need(values, f"vin_{k}") for k in range(1, 6)]
     codes = [need(values, f"code_{k}") for k in range(1, 6)]
     raws = [need(values, f"raw_{k}") for k in range(1, 6)]
+    sum_cm = (need(values, "sum_p_cycle1_v") + need(values, "sum_n_cycle1_v")) / 2
     return {
         "max_error_lsb": max_code_error(codes, inputs, vr),
         "raw_max_error_lsb": max_code_error(raws, inputs, vr),
+        "sum_cm_cycle1_v": sum_cm,
+        "sum_cm_offset_mv": (sum_cm - need(values, "vcmi_cycle1_v")) * 1e3,
     }
 
 
@@ -444,7 +452,67 @@ def wake(values, run_dir):
     settled = need(values, "code_settled")
     errors = [abs(need(values, name) - settled) for name in ("code_first_a", "code_first_b")]
     starts = [need(values, name) for name in ("start_a_ns", "start_b_ns")]
-    return {"first_error_lsb": max(errors), "start_ns": max(starts)}
+    return {"first_error_lsb": max(errors), "start_ns": max(starts),
+            "cm_settle_ns": wake_common_mode(values, run_dir)}
+
+
+def cycle_ends(times, levels, start, end):
+    """Levels just before each rising clock edge after start, up to end."""
+    first = math.floor(start / CLOCK_PERIOD_S) + 1
+    last = math.floor((end + CYCLE_END_BEFORE_S) / CLOCK_PERIOD_S)
+    if last < first:
+        raise MeasureError(f"no clock edge from {start:.4g} s to {end:.4g} s")
+    if times[0] > first * CLOCK_PERIOD_S - CYCLE_END_BEFORE_S or times[-1] < end:
+        raise MeasureError(f"waveform does not cover {start:.4g} s to {end:.4g} s")
+    ends = [k * CLOCK_PERIOD_S - CYCLE_END_BEFORE_S for k in range(first, last + 1)]
+    samples = []
+    for time in ends:
+        index = bisect.bisect_left(times, time)
+        if times[index] == time:
+            samples.append(levels[index])
+            continue
+        t0, t1 = times[index - 1], times[index]
+        v0, v1 = levels[index - 1], levels[index]
+        samples.append(v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+    return ends, samples
+
+
+def settled_from(ends, samples, final, band):
+    """First cycle end from which every later sample lies within band of final.
+
+    None when the last sample is still outside the band.
+    """
+    found = ends[0]
+    for time, level in zip(ends, samples):
+        if abs(level - final) > band:
+            found = None
+        elif found is None:
+            found = time
+    return found
+
+
+def wake_common_mode(values, run_dir):
+    """Time from release A until VCMO, VCMI and the output common mode settle.
+
+    Each is read at the end of every clock cycle up to the first frame's start
+    and held against its mean over the settled frame's last cycles. One that
+    has not settled by the frame start counts as the frame start.
+    """
+    release = need(values, "release_a_s")
+    begin = need(values, "busy_a_s")
+    if begin <= release:
+        raise MeasureError("the first frame starts before its release")
+    times, vcmo, vcmi, outp, outn = read_columns(os.path.join(run_dir, "cm.txt"), 5)
+    outcm = [(p + n) / 2 for p, n in zip(outp, outn)]
+    reference = (begin + SETTLED_FRAME_END_S - SETTLED_WINDOW_S, begin + SETTLED_FRAME_END_S)
+    latest = release
+    for levels in (vcmo, vcmi, outcm):
+        _, settled = cycle_ends(times, levels, *reference)
+        final = sum(settled) / len(settled)
+        ends, samples = cycle_ends(times, levels, release, begin)
+        found = settled_from(ends, samples, final, CM_BAND_V)
+        latest = max(latest, begin if found is None else found)
+    return (latest - release) * 1e9
 
 
 def integ_settle(values, run_dir):

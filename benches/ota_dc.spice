@@ -8,6 +8,12 @@ ASSIRA OTA DC gain over the output range
 * tight. At reltol=1e-6 the bias stops with a timestep too small in power-down.
 .option method=gear reltol=1e-5 vntol=1e-9
 
+* Blocks of the drawn core, simulated from their schematics here; signoff
+* replaces those that a configuration lists with its own netlists.
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include cells/caparray.spice
+
 * ------------------------------------------------------------------------------
 * Supplies and control
 * ------------------------------------------------------------------------------

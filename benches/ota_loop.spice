@@ -8,6 +8,12 @@ ASSIRA OTA differential and common-mode loop stability
 * switches leave a node floating. It is invisible to the loops above 1 kHz.
 .option rshunt=1e12
 
+* Blocks of the drawn core, simulated from their schematics here; signoff
+* replaces those that a configuration lists with its own netlists.
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include cells/caparray.spice
+
 * ------------------------------------------------------------------------------
 * Supplies and phase levels
 * ------------------------------------------------------------------------------

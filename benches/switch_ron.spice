@@ -6,6 +6,10 @@ switch on-resistance bench
 
 .option method=gear reltol=1e-4
 
+* Blocks of the drawn core, simulated from their schematics here; signoff
+* replaces those that a configuration lists with its own netlists.
+.include cells/switches.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and logic levels
 * ----------------------------------------------------------------------------

@@ -28,7 +28,10 @@ vtb tb 0 {tpdb}
 
 .control
 save v(code) v(code_valid) v(busy) v(vhalf) v(ta) v(tb)
++ v(xdut.vcmo) v(xdut.vcmi) v(vresp) v(vresn)
 tran 2n 16.3u uic
+set wr_singlescale
+wrdata cm.txt v(xdut.vcmo) v(xdut.vcmi) v(vresp) v(vresn)
 
 meas tran first_a find v(code) when v(code_valid)=v(vhalf) fall=1
 meas tran settled find v(code) when v(code_valid)=v(vhalf) fall=2
@@ -43,5 +46,8 @@ echo "code_first_b = $&first_b"
 echo "code_settled = $&settled"
 echo "start_a_ns = $&start_a"
 echo "start_b_ns = $&start_b"
+let release_a = v(ta)[0]
+echo "release_a_s = $&release_a"
+echo "busy_a_s = $&busy_a"
 .endc
 .end

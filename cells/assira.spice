@@ -13,7 +13,7 @@ xclk  clk pd samp zero rst shrt dac strb trk ph1 ph2 ph1d_samp ph1d_zero
 xint  vinp vinn vrh vrl vcmi vcmo vbp vbpc vbn vbnc vresp vresn d db
 +     ph1 ph2 ph1d_samp ph1d_zero ph2_rst ph2d_shrt ph2d_dac pd vdda vssa integrator
 
-xcmp  vresp vresn strobe d db vdda vssa comparator
+xcmp  vresp vresn strobe pd d db vdda vssa comparator
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated

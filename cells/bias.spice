@@ -92,16 +92,13 @@ XCI    vcmi     vssa     cap_cmim w=26u l=26u                               $ 1 
 * ----------------------------------------------------------------------------
 
 * The capacitive divider is charged from pdb at release and lands near
-* vdda/2, so the divider only trims the rest. It is 111 kohm a side,
-* a third of the first cut, because the CMFB refresh caps kick vcmo while
-* the OTA outputs start up.
-XMP10  top      pd       vdda     vdda   sg13_lv_pmos w=3u    l=0.13u ng=1  $ divider switch, 5.4 uA at 1.2 V
-XR4A   top      vcmo     vssa            rhigh w=0.5u l=22u b=4             $ 111 kohm a side in three legs
-XR4B   top      vcmo     vssa            rhigh w=0.5u l=22u b=4             $ as XR4A
-XR4C   top      vcmo     vssa            rhigh w=0.5u l=22u b=4             $ as XR4A
-XR5A   vcmo     bottom   vssa            rhigh w=0.5u l=22u b=4             $ as XR4A
-XR5B   vcmo     bottom   vssa            rhigh w=0.5u l=22u b=4             $ as XR4A
-XR5C   vcmo     bottom   vssa            rhigh w=0.5u l=22u b=4             $ as XR4A
+* vdda/2, so the divider only trims the rest. The CMFB refresh caps kick vcmo
+* while the OTA outputs start up, and the divider must take that out within
+* the wake-up budget at -40 C. rppd is used because rhigh is 2.7 times slower
+* at the slow corner than at the fast one.
+XMP10  top      pd       vdda     vdda   sg13_lv_pmos w=3u    l=0.13u ng=1  $ divider switch, 10.8 uA at 1.2 V
+XR4    top      vcmo     vssa            rppd  w=0.5u l=21.3u b=4           $ about 55 kohm, 213 squares at 260 ohm
+XR5    vcmo     bottom   vssa            rppd  w=0.5u l=21.3u b=4           $ as XR4
 XMN10  bottom   pdb      vssa     vssa   sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ divider switch, half the PMOS width
 XCOB   vcmo     vssa     cap_cmim w=28.9u l=28.9u                           $ 1.25 pF bottom half of the kick divider
 XCOT   vcmo     pdb      cap_cmim w=30.5u l=30.5u                           $ bottom half plus CMFB and wire load

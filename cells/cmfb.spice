@@ -29,9 +29,6 @@ XCSN  vcmfb outn cap_cmim w=5.8u l=5.8u                    $ as XCSP
 XCPSP outp  vssa cparasitic c=5f                           $ estimated bottom plate and route
 XCPSN outn  vssa cparasitic c=5f                           $ as XCPSP
 
-* divider on vcmfb, for common-mode phase margin in ph1
-XCDV  vcmfb vssa cap_cmim w=11.5u l=11.5u                  $ 0.2 pF
-
 * refresh caps, one pair per phase
 * Bottom plates face vbn and vcmfb, which sit within a few millivolts of each
 * other, so their parasitic carries almost no charge between phases.

@@ -2,7 +2,7 @@
 * comparator.spice    StrongARM comparator with NOR SR latch
 * ==============================================================================
 
-.subckt comparator inp inn strobe q qb vdda vssa
+.subckt comparator inp inn strobe pd q qb vdda vssa
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
@@ -42,17 +42,22 @@ XMUP  up    outn   vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ thin PMOS, ha
 XMDN  down  outp   vssa  vssa  sg13_lv_nmos w=1u  l=0.13u ng=1   $ as XMUN
 XMDP  down  outp   vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ as XMUP
 
-* q = nor(down, qb)
+* q = nor(down, qb, pd)
+* Power-down pulls q low. With the strobe held low both set inputs are low, so
+* without it the latch keeps whatever state the supply ramp left, mid-rail
+* included.
 XMQN1 q     down   vssa  vssa  sg13_lv_nmos w=1u  l=0.13u ng=1   $ one pull-down drives about 20 fF alone
 XMQN2 q     qb     vssa  vssa  sg13_lv_nmos w=1u  l=0.13u ng=1   $ as XMQN1
-XMQP1 qm    down   vdda  vdda  sg13_lv_pmos w=3u  l=0.13u ng=2   $ two in series drive about 20 fF
-XMQP2 q     qb     qm    vdda  sg13_lv_pmos w=3u  l=0.13u ng=2   $ as XMQP1
+XMQN3 q     pd     vssa  vssa  sg13_lv_nmos w=1u  l=0.13u ng=1   $ as XMQN1
+XMQP1 qm    down   vdda  vdda  sg13_lv_pmos w=4.5u l=0.13u ng=3  $ three in series, 1.5 times the two-stack width
+XMQP3 qp    pd     qm    vdda  sg13_lv_pmos w=4.5u l=0.13u ng=3  $ as XMQP1
+XMQP2 q     qb     qp    vdda  sg13_lv_pmos w=4.5u l=0.13u ng=3  $ as XMQP1
 
 * qb = nor(up, q)
 XMBN1 qb    up     vssa  vssa  sg13_lv_nmos w=1u  l=0.13u ng=1   $ as XMQN1
 XMBN2 qb    q      vssa  vssa  sg13_lv_nmos w=1u  l=0.13u ng=1   $ as XMQN1
-XMBP1 qbm   up     vdda  vdda  sg13_lv_pmos w=3u  l=0.13u ng=2   $ as XMQP1
-XMBP2 qb    q      qbm   vdda  sg13_lv_pmos w=3u  l=0.13u ng=2   $ as XMQP1
+XMBP1 qbm   up     vdda  vdda  sg13_lv_pmos w=3u  l=0.13u ng=2   $ two in series drive about 20 fF
+XMBP2 qb    q      qbm   vdda  sg13_lv_pmos w=3u  l=0.13u ng=2   $ as XMBP1
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -8,34 +8,34 @@
 * Input stage
 * ------------------------------------------------------------------------------
 
-* tail, 14 units
-XMT   tail  vbp   vdda  vdda  sg13_lv_pmos w=224u l=1u   ng=14  $ 70 uA
+* tail, 18 units
+XMT   tail  vbp   vdda  vdda  sg13_lv_pmos w=288u l=1u   ng=18  $ 90 uA, two units taken from each branch
 
 * input pair, bulk on the tail
 * Tying the n-well to the tail removes the body effect, which gives the tail
 * source its headroom at ss, -40 C, 1.08 V.
-XM1   foldn inp   tail  tail  sg13_lv_pmos w=70u  l=0.5u ng=7   $ seven input units, gm 0.68 mS at 35 uA
-XM2   foldp inn   tail  tail  sg13_lv_pmos w=70u  l=0.5u ng=7   $ as XM1
+XM1   foldn inp   tail  tail  sg13_lv_pmos w=90u  l=0.5u ng=9   $ nine input units, gm 0.88 mS at tt
+XM2   foldp inn   tail  tail  sg13_lv_pmos w=90u  l=0.5u ng=9   $ as XM1
 
 * ------------------------------------------------------------------------------
 * Folding branches
 * ------------------------------------------------------------------------------
 
 * folding sinks, 13 units
-XM3   foldp vcmfb vssa  vssa  sg13_lv_nmos w=52u  l=1u   ng=13  $ 65 uA at vbn, one unit short of the tail
+XM3   foldp vcmfb vssa  vssa  sg13_lv_nmos w=52u  l=1u   ng=13  $ 65 uA at vbn, half the tail plus a branch
 XM4   foldn vcmfb vssa  vssa  sg13_lv_nmos w=52u  l=1u   ng=13  $ as XM3
 
-* nmos cascodes, 6 units, gates from the boosters
-XM5   outp  gcasp foldp vssa  sg13_lv_nmos w=48u  l=0.5u ng=6   $ 30 uA
-XM6   outn  gcasn foldn vssa  sg13_lv_nmos w=48u  l=0.5u ng=6   $ as XM5
+* nmos cascodes, 4 units, gates from the boosters
+XM5   outp  gcasp foldp vssa  sg13_lv_nmos w=32u  l=0.5u ng=4   $ 20 uA
+XM6   outn  gcasn foldn vssa  sg13_lv_nmos w=32u  l=0.5u ng=4   $ as XM5
 
-* pmos cascodes, 6 units
-XM7   outp  vbpc  topp  vdda  sg13_lv_pmos w=96u  l=0.5u ng=6   $ 30 uA
-XM8   outn  vbpc  topn  vdda  sg13_lv_pmos w=96u  l=0.5u ng=6   $ as XM7
+* pmos cascodes, 8 units wide for 4 units of current
+XM7   outp  vbpc  topp  vdda  sg13_lv_pmos w=128u l=0.5u ng=8   $ half density, gives the sources 20 to 32 mV more
+XM8   outn  vbpc  topn  vdda  sg13_lv_pmos w=128u l=0.5u ng=8   $ as XM7
 
-* pmos sources, 6 units
-XM9   topp  vbp   vdda  vdda  sg13_lv_pmos w=96u  l=1u   ng=6   $ 30 uA
-XM10  topn  vbp   vdda  vdda  sg13_lv_pmos w=96u  l=1u   ng=6   $ as XM9
+* pmos sources, 4 units
+XM9   topp  vbp   vdda  vdda  sg13_lv_pmos w=64u  l=1u   ng=4   $ 20 uA
+XM10  topn  vbp   vdda  vdda  sg13_lv_pmos w=64u  l=1u   ng=4   $ as XM9
 
 * ------------------------------------------------------------------------------
 * Cascode boosters
@@ -45,7 +45,7 @@ XM10  topn  vbp   vdda  vdda  sg13_lv_pmos w=96u  l=1u   ng=6   $ as XM9
 * The same 5 uA branch gives the clamp level kref.
 XMR1  kref  vbp   vdda  vdda  sg13_lv_pmos w=16u  l=1u   ng=1   $ 5 uA
 XMR4  kref  kref  rtop  vssa  sg13_lv_nmos w=8u   l=0.5u ng=1   $ clamp level, one cascode Vgs up
-XMR2  rtop  vbnc  fref  vssa  sg13_lv_nmos w=8u   l=0.5u ng=1   $ unit cascode on vbnc
+XMR2  rtop  vbnc  fref  vssa  sg13_lv_nmos w=6u   l=0.5u ng=1   $ three-quarter cascode unit, fref 13 to 19 mV lower
 XMR3  fref  rtop  vssa  vssa  sg13_lv_nmos w=4u   l=1u   ng=1   $ unit sink, fref is the folding-node level
 
 * booster, outp side
@@ -64,11 +64,12 @@ XMB8  gcasn bdn   vssa  vssa  sg13_lv_nmos w=2u  l=2u   ng=2    $ as XMB3
 
 * booster output clamps
 * A fully steered pair cuts one NMOS cascode off, and its booster then drives
-* the gate to vssa, from where it needs 20 ns to return at ss, -40 C. The
-* followers stop each gate about 0.3 V below its running level. kref sits one
-* cascode Vgs above the reference sink diode, so it tracks the booster outputs
-* over the corners, and the followers draw under 10 nA in normal operation.
-XMK4  vdda  kref  gcasp vssa  sg13_lv_nmos w=1u   l=0.5u ng=1   $ weak follower, under 10 nA when running
+* the gate toward vssa, from where it needs 20 ns to return at ss, -40 C. The
+* followers stop each gate 0.23 V below its running level at the slow corner.
+* kref sits one cascode Vgs above the reference sink diode, so it tracks the
+* booster outputs over the corners, and the followers draw under 30 nA in
+* normal operation.
+XMK4  vdda  kref  gcasp vssa  sg13_lv_nmos w=1u   l=0.5u ng=1   $ weak follower, under 30 nA when running
 XMK5  vdda  kref  gcasn vssa  sg13_lv_nmos w=1u   l=0.5u ng=1   $ as XMK4
 
 * ------------------------------------------------------------------------------
@@ -82,9 +83,10 @@ XCBP  gcasp vssa  cap_cmim w=8.2u l=8.2u                        $ 0.1 pF
 XCBN  gcasn vssa  cap_cmim w=8.2u l=8.2u                        $ as XCBP
 
 * outputs
-* Phase 1 has almost no load, so this sets its phase margin.
-XCCP  outp  vssa  cap_cmim w=7.1u l=7.1u                        $ 75 fF
-XCCN  outn  vssa  cap_cmim w=7.1u l=7.1u                        $ as XCCP
+* Phase 1 has almost no load, so this sets its phase margin. The phase-2
+* load does not need it, so it is kept small.
+XCCP  outp  vssa  cap_cmim w=5u   l=5u                          $ 38 fF
+XCCN  outn  vssa  cap_cmim w=5u   l=5u                          $ as XCCP
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -131,3 +131,116 @@ will carry it. No limit of the specification was eased.
        0.5 ns before the synchroniser's sampling edge with START waiting, and
        reports the worse of the two errors.
      - wake (rows wake and wake_start).
+   * - R16
+     - A constant-gm bias fixes gm R, so the OTA's overdrive is largest with
+       slow transistors at 85 C and low resistors and capacitors (bcs) at
+       1.08 V, a point that none of the three corners holds. ota_dc there read
+       57.2 dB.
+     - high
+     - At the worst case the NMOS cascode was 63 mV inside triode at the low
+       output end, and the PMOS cascode had 4 mV of margin at the high end.
+       The booster reference cascode is three quarters of a unit, which puts
+       the folding nodes 13 to 19 mV lower, the output branches carry 20 uA
+       instead of 30 uA for more output resistance, and the PMOS cascodes run
+       at half density. ota_dc there now reads 63.5 dB (signoff sim, scratch
+       run), against a budget of 62 dB.
+     - ota_dc at hot_ss_bcs of signoff/crossings.toml (own row
+       ota_gain_headroom, run in CI); ota_dc at every corner (row ota_gain).
+   * - R17
+     - Slow-corner settling at 1.08 V read 38.6 ns on the schematic, and
+       39.6 ns with estimated extraction adders, too close to the 40 ns row
+       for a layout to be drawn.
+     - high
+     - Two units of current moved from each output branch to the tail, so the
+       input pair has nine units and 0.88 mS at tt at the same total current,
+       and the output compensation capacitors are 38 fF instead of 75 fF. The
+       schematic reads 31.1 ns at slow, 1.08 V, and 30.8 ns with the
+       estimated extraction adders (signoff sim and hand runs, scratch), with
+       the phase-1 margin above 66 degrees.
+     - integ_settle at every corner and both supply ends (row settling on the
+       schematic in signoff/assira.toml, and on the extracted integrator in
+       signoff/integrator.toml).
+   * - R18
+     - After power-down release VCMO and the OTA output common mode settled
+       1.2 to 1.3 us later at the slow corner, after the first frame had
+       started, and wake read 1 LSB there. The VCMO divider was rhigh, whose
+       resistance is 2.7 times higher at the slow corner than at the fast one.
+     - medium
+     - The divider is rppd at about 55 kohm a side. The 0.2 pF divider
+       capacitor on the CMFB control node is removed, which speeds the CMFB's
+       charge transfer and leaves its phase margin within 2 degrees.
+     - wake prints cm_settle_ns, the time after release at which VCMO, VCMI
+       and the output common mode stay within 5 mV (own row
+       common_mode_wake, at most 800 ns at every corner), and
+       first_error_lsb (row wake).
+   * - R19
+     - The comparator's SR latch kept whatever state the supply ramp left
+       through power-down, because the strobe is low and both set inputs are
+       low. A mid-rail state draws current and a high one applies a decision
+       before any strobe.
+     - medium
+     - PD is a third input of the NOR that gives q, so power-down puts the
+       latch at q low.
+     - pd at the fast corner (row powerdown_current). Runs of the pd deck with
+       the latch started high or at mid-rail by .ic: the previous latch still
+       held d at 1.32 V after 2 us of power-down, and the present one holds it
+       at 2 uV.
+   * - R20
+     - A START one cycle long, 60 ns after PD falls, started no frame and gave
+       no code, because the held request was cleared by the synchroniser's
+       clear, which lasts two clock edges after release.
+     - high
+     - The held request is cleared by PD itself, so every START after PD falls
+       is held until READY. START in the hold cycle chains the next frame
+       (back-to-back mode), and START elsewhere in a frame is ignored.
+     - Directed logic cases: START 60 ns after PD falls, START while PD is
+       high, START in cycle 20 and START in cycle 33.
+   * - R21
+     - The directed logic cases passed with the S weights taken as 31 - i or
+       33 - i, or with the gain term's sign flipped.
+     - high
+     - Known-answer frames with one decision different from the rest (N = 31,
+       R = 51, S = 450, T = 66 gives 1012, and the flipped sign 1003), near
+       both ends of the scale at T = 66 and 1023, and 200 frames of seeded
+       random decisions, residues and trims checked against the conversion
+       formula written afresh in the test.
+     - tests/test_logic.py. Each of the three slips, applied to a copy of the
+       RTL, failed 8, 9 and 5 directed checks and 200, 198 and 195 of the
+       random frames.
+   * - R22
+     - R1, R2 and R5 cite the function row, but their failing cases lose 5 to
+       8 LSB, which its 16 LSB lets through, and the summing-node common mode
+       at cycle 1 was printed but judged by nothing.
+     - medium
+     - Own rows conversion_accuracy (conv.max_error_lsb at most 4 LSB at every
+       corner, from the error budget of 1 LSB of rounding, 2 LSB of gain error
+       at the fast corner and 1 LSB of leak left by a trim set at tt) and
+       summing_node_reset (conv.sum_cm_offset_mv, the summing-node common
+       mode less VCMI at the start of cycle 1, within 20 mV).
+     - conv at every corner.
+   * - R23
+     - The arithmetic inside the .control blocks of ota_dc, ota_loop,
+       bias_start, comp_offset, switch_ron, power and pd had no known-answer
+       test.
+     - medium
+     - Every figure is computed in benches/measure.py from the files that the
+       decks write, and a failed guard prints no figure.
+     - tests/test_measure.py: known answers, the worst in both orders, and
+       missing or garbled input for every bench.
+   * - R24
+     - Most devices of the switches, capacitor array, CMFB, OTA, comparator,
+       clock generator and bias carried no reason for their size.
+     - low
+     - Every device line carries its reason beside it.
+     - Each block's netlist. The block notes name the run behind their
+       figures.
+   * - R25
+     - At ss, -40 C and 1.32 V the bias start node rests at 0.39 to 0.47 V, the
+       minimum-length switches that pull vbp and vbpc down leak, and the unit
+       current is 5.33 uA against 3.50 uA at 1.08 V.
+     - low
+     - Not fixed. A stronger sense device or a weaker pull-up restores the
+       current but slows start-up at the slow corner, 1.08 V, to 447 to
+       644 ns, against a 500 ns row. The rows hold with the extra current.
+     - bias_start at the slow corner with vdd=1.32 by signoff sim; the hand
+       runs are listed in the bias block note.

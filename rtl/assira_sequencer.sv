@@ -67,10 +67,14 @@ module assira_sequencer #(
   end
 
   // A start seen before READY waits for it; one seen during a frame is dropped.
-  always_ff @(posedge clk or negedge frame_clear_n) begin
-    if (!frame_clear_n)         start_held <= 1'b0;
-    else if (begin_frame)         start_held <= 1'b0;
-    else if (start && !ready)     start_held <= 1'b1;
+  // The request is cleared by PD itself rather than by the synchroniser, so a
+  // START inside the clearing window is kept. Its clear is released without
+  // synchronisation, which is safe because it is read only once READY is high,
+  // at least WAKE_CYCLES edges later.
+  always_ff @(posedge clk or negedge awake_n) begin
+    if (!awake_n)             start_held <= 1'b0;
+    else if (begin_frame)     start_held <= 1'b0;
+    else if (start && !ready) start_held <= 1'b1;
   end
 
   // ---------------------------------------------------------------------------

@@ -37,46 +37,139 @@ def test_code_error_picks_the_worst_in_either_order():
     assert measure.max_code_error([254, 775], inputs, 0.4) == 7
 
 
+SUMMING_NODES = "sum_p_cycle1_v = 0.42\nsum_n_cycle1_v = 0.40\nvcmi_cycle1_v = 0.38\n"
+
+
 def test_conv_figures_from_a_log():
-    log = "\n".join(
+    log = SUMMING_NODES + "\n".join(
         ["span_v = 0.4"]
         + [f"vin_{k} = {v}" for k, v in enumerate([-0.39, -0.2, 1e-05, 0.2, 0.39], 1)]
         + [f"code_{k} = {c}" for k, c in enumerate([12, 256, 512, 768, 1011], 1)]
         + [f"raw_{k} = {c}" for k, c in enumerate([12, 256, 544, 768, 1011], 1)]
     )
     figures = measure.conv(measure.read_values(log), ".")
-    assert figures == {"max_error_lsb": 0, "raw_max_error_lsb": 32}
+    assert figures["max_error_lsb"] == 0
+    assert figures["raw_max_error_lsb"] == 32
+    assert figures["sum_cm_cycle1_v"] == pytest.approx(0.41)
+    assert figures["sum_cm_offset_mv"] == pytest.approx(30.0)
+
+
+def test_conv_summing_node_offset_keeps_its_sign():
+    log = SUMMING_NODES.replace("vcmi_cycle1_v = 0.38", "vcmi_cycle1_v = 0.44") + "\n".join(
+        ["span_v = 0.4"] + [f"vin_{k} = 0.2\ncode_{k} = 768\nraw_{k} = 768" for k in range(1, 6)]
+    )
+    figures = measure.conv(measure.read_values(log), ".")
+    assert figures["sum_cm_offset_mv"] == pytest.approx(-30.0)
 
 
 def test_conv_fails_on_a_missing_code():
-    log = "span_v = 0.4\n" + "\n".join(f"vin_{k} = 0.1\ncode_{k} = 768\nraw_{k} = 768" for k in range(1, 5))
+    log = SUMMING_NODES + "span_v = 0.4\n" + "\n".join(
+        f"vin_{k} = 0.1\ncode_{k} = 768\nraw_{k} = 768" for k in range(1, 5))
     with pytest.raises(measure.MeasureError):
         measure.conv(measure.read_values(log), ".")
 
 
 def test_conv_fails_on_a_garbled_code():
-    log = "span_v = 0.4\n" + "\n".join(f"vin_{k} = 0.1\ncode_{k} = 768\nraw_{k} = 768" for k in range(1, 6))
+    log = SUMMING_NODES + "span_v = 0.4\n" + "\n".join(
+        f"vin_{k} = 0.1\ncode_{k} = 768\nraw_{k} = 768" for k in range(1, 6))
     log = log.replace("code_3 = 768", "code_3 = ")
     with pytest.raises(measure.MeasureError):
         measure.conv(measure.read_values(log), ".")
+
+
+def test_conv_fails_without_the_summing_nodes():
+    log = "span_v = 0.4\n" + "\n".join(
+        f"vin_{k} = 0.2\ncode_{k} = 768\nraw_{k} = 768" for k in range(1, 6))
+    with pytest.raises(measure.MeasureError):
+        measure.conv(measure.read_values(log), ".")
+    with pytest.raises(measure.MeasureError):
+        measure.conv(measure.read_values(log + "\nsum_p_cycle1_v = 0.4\nsum_n_cycle1_v = 0.4"), ".")
 
 
 # ------------------------------------------------------------------------------
 # Wake-up
 # ------------------------------------------------------------------------------
 
-def test_wake_takes_the_worse_release_in_either_order():
-    base = {"code_settled": 600.0, "start_a_ns": 863.0, "start_b_ns": 800.5}
-    first = measure.wake(dict(base, code_first_a=603.0, code_first_b=601.0), ".")
+RELEASE_S = 137e-9
+FRAME_START_S = 1000e-9
+
+
+def steady(level):
+    return lambda t: level
+
+
+def decaying(final, step, tau):
+    return lambda t: final + (step * math.exp(-(t - RELEASE_S) / tau) if t > RELEASE_S else step)
+
+
+def write_common_mode(folder, vcmo, vcmi, outcm, end=8e-6):
+    lines = []
+    for k in range(int(end / 1e-9) + 1):
+        t = k * 1e-9
+        lines.append(f"{t:.9e} {vcmo(t):.9e} {vcmi(t):.9e} {outcm(t) + 0.1:.9e} {outcm(t) - 0.1:.9e}")
+    (folder / "cm.txt").write_text("\n".join(lines) + "\n")
+
+
+WAKE_TIMES = {"release_a_s": RELEASE_S, "busy_a_s": FRAME_START_S}
+
+
+def test_wake_takes_the_worse_release_in_either_order(tmp_path):
+    write_common_mode(tmp_path, steady(0.54), steady(0.3), steady(0.55))
+    base = dict(WAKE_TIMES, code_settled=600.0, start_a_ns=863.0, start_b_ns=800.5)
+    first = measure.wake(dict(base, code_first_a=603.0, code_first_b=601.0), tmp_path)
     second = measure.wake(dict(base, code_first_a=599.0, code_first_b=604.0,
-                               start_a_ns=700.0, start_b_ns=900.0), ".")
-    assert first == {"first_error_lsb": 3.0, "start_ns": 863.0}
-    assert second == {"first_error_lsb": 4.0, "start_ns": 900.0}
+                               start_a_ns=700.0, start_b_ns=900.0), tmp_path)
+    # steady levels count from the first cycle end after release, 199 ns
+    assert first == {"first_error_lsb": 3.0, "start_ns": 863.0, "cm_settle_ns": pytest.approx(62.0)}
+    assert second == {"first_error_lsb": 4.0, "start_ns": 900.0, "cm_settle_ns": pytest.approx(62.0)}
 
 
-def test_wake_fails_without_the_settled_code():
+def test_wake_fails_without_the_settled_code(tmp_path):
+    write_common_mode(tmp_path, steady(0.54), steady(0.3), steady(0.55))
     with pytest.raises(measure.MeasureError):
-        measure.wake({"code_first_a": 1.0, "code_first_b": 1.0, "start_a_ns": 1.0, "start_b_ns": 1.0}, ".")
+        measure.wake(dict(WAKE_TIMES, code_first_a=1.0, code_first_b=1.0,
+                          start_a_ns=1.0, start_b_ns=1.0), tmp_path)
+
+
+def test_common_mode_settling_known_answer(tmp_path):
+    # 50 mV decaying with 100 ns is within 5 mV 230 ns after release, so from
+    # the cycle end at 399 ns on
+    write_common_mode(tmp_path, decaying(0.54, 0.05, 100e-9), steady(0.3), steady(0.55))
+    assert measure.wake_common_mode(WAKE_TIMES, tmp_path) == pytest.approx(262.0)
+
+
+def test_common_mode_settling_takes_the_worst_in_either_order(tmp_path):
+    write_common_mode(tmp_path, decaying(0.54, 0.05, 100e-9), decaying(0.3, -0.05, 50e-9), steady(0.55))
+    assert measure.wake_common_mode(WAKE_TIMES, tmp_path) == pytest.approx(262.0)
+    write_common_mode(tmp_path, decaying(0.54, -0.05, 50e-9), decaying(0.3, 0.05, 100e-9), steady(0.55))
+    assert measure.wake_common_mode(WAKE_TIMES, tmp_path) == pytest.approx(262.0)
+
+
+def test_output_common_mode_counts(tmp_path):
+    # 20 mV decaying with 300 ns is within 5 mV 416 ns after release
+    write_common_mode(tmp_path, steady(0.54), steady(0.3), decaying(0.55, 0.02, 300e-9))
+    assert measure.wake_common_mode(WAKE_TIMES, tmp_path) == pytest.approx(462.0)
+
+
+def test_common_mode_not_settled_counts_as_the_frame_start(tmp_path):
+    write_common_mode(tmp_path, steady(0.54), decaying(0.3, 0.05, 10e-6), steady(0.55))
+    assert measure.wake_common_mode(WAKE_TIMES, tmp_path) == pytest.approx(863.0)
+
+
+def test_common_mode_fails_on_a_missing_or_garbled_waveform(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.wake_common_mode(WAKE_TIMES, tmp_path)
+    write_common_mode(tmp_path, steady(0.54), steady(0.3), steady(0.55))
+    text = (tmp_path / "cm.txt").read_text().replace("5.400000000e-01", "0.54x", 1)
+    (tmp_path / "cm.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_common_mode(WAKE_TIMES, tmp_path)
+
+
+def test_common_mode_fails_on_a_short_waveform(tmp_path):
+    write_common_mode(tmp_path, steady(0.54), steady(0.3), steady(0.55), end=5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_common_mode(WAKE_TIMES, tmp_path)
 
 
 # ------------------------------------------------------------------------------
@@ -151,8 +244,10 @@ def test_command_prints_nothing_and_fails_without_a_log(tmp_path):
 
 
 def test_command_prints_figures(tmp_path):
+    write_common_mode(tmp_path, steady(0.54), steady(0.3), steady(0.55))
     (tmp_path / "run.log").write_text(
-        "code_first_a = 601\ncode_first_b = 598\ncode_settled = 600\nstart_a_ns = 863\nstart_b_ns = 800.5\n")
+        "code_first_a = 601\ncode_first_b = 598\ncode_settled = 600\nstart_a_ns = 863\nstart_b_ns = 800.5\n"
+        "release_a_s = 1.37e-07\nbusy_a_s = 1e-06\n")
     result = subprocess.run([sys.executable, MEASURE, "wake"], capture_output=True, text=True,
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode == 0
@@ -338,8 +433,8 @@ def test_pd_guard(tmp_path, monkeypatch, capsys):
 # ------------------------------------------------------------------------------
 
 def supply_run(run_dir, busy_edges_ns=(1000,)):
-    times_ns = range(0, 7901, 2)
-    inside = [4400 <= ns <= 7800 for ns in times_ns]
+    times_ns = range(0, 4501, 2)
+    inside = [1000 <= ns <= 4400 for ns in times_ns]
     current = [-200e-6 if frame else -1e-3 for frame in inside]
     supply = [1.2 if frame else 1.1 for frame in inside]
     half = [0.6 * min(ns / 20, 1.0) for ns in times_ns]

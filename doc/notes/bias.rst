@@ -40,9 +40,12 @@ saturation margin of the unit sources and sinks.
 vcmi is driven by an NMOS source follower. Its gate comes from a 1 uA rhigh
 string that carries the follower replica in series, so the reference is
 independent of the core and is up as soon as the string switch closes. vcmo
-is a rhigh divider of 111 kohm a side with a capacitive divider of 1.4 pF
+is an rppd divider of about 55 kohm a side with a capacitive divider of 1.4 pF
 over 1.25 pF beside it. At release the capacitive divider is charged from pdb
-and lands vcmo near vdda/2, and the resistive divider removes the rest.
+and lands vcmo near vdda/2, and the resistive divider removes the rest. The
+divider was rhigh at first, whose resistance at the slow corner is 2.7 times
+that at the fast one, and vcmo then settled 1.2 to 1.3 us after release at the
+slow corner.
 
 The start-up node is lifted by a 24 fF capacitor from pdb at release and then
 held by a 0.14 uA pull-up until a weak sense device on vbn pulls it down.
@@ -68,8 +71,8 @@ vdda    supply     1.08 to 1.32 V
 vssa    supply     0 V
 ======  =========  ============================================  ==========
 
-The gm tracking holds for an OTA input device built from input units (seven
-of them for 35 uA at tt) with its bulk tied to its source.
+The gm tracking holds for an OTA input device built from input units (nine
+of them for 45 uA at tt) with its bulk tied to its source.
 
 3. Performance
 ==============
@@ -182,3 +185,19 @@ pull-down. In a hand run of the integ_settle deck at the slow corner the C1
 top plates sat at 0.36 V during the sampling phase of the step cycle, against
 a settled vcmi of 0.24 V. After pd falls vcmi reaches 0.5 V while the OTA
 outputs start, and it is back within 2 mV after about 0.9 us at the slow corner.
+
+At the slow transistors and -40 C with the high supply (ss, 1.32 V) the start
+node does not fall below 0.39 V after start-up, because the 0.14 uA pull-up
+grows with the supply while the weak sense device on vbn does not. The
+minimum-length switches that pull vbp and vbpc down then leak, and the unit
+current reads 5.33 uA against 3.50 uA at 1.08 V (bias_start by signoff sim
+at the slow corner with vdd=1.32, 2026-12-21). Every row still holds at the
+slow corner at 1.32 V, with the extra current. Hand runs of the same deck
+tried a stronger sense device (w=0.45u, or w=0.6u l=1u), a weaker pull-up
+(l=100u), longer pull-down switches (l=0.5u and 1u) and a buffered start
+node. The stronger sense and the weaker pull-up bring the unit current back
+to 3.61 uA, but end the start-up help before the cascode replicas have
+slewed, and start-up at the slow corner, 1.08 V, then takes 447 to 644 ns
+against 203 ns. Longer switches leak more, and the buffered start node
+oscillated at 1.32 V. The next step is a faster cascode replica, so that the
+sense device can be made stronger.

@@ -81,10 +81,15 @@ from zero with the supplies ramping, the comparator's SR latch is exactly
 symmetric and the simulator kept it balanced, so each gate that d and db
 drive conducted from rail to rail. On silicon noise ends such a state at once.
 The estimated wire load of d was equal to that of db, although d also runs to
-the logic; with its own estimate (20 fF against 12 fF) the latch settles at
-power-up and the bench reads 0.59 uA. A reset of the SR latch from PD would
-give it a defined state without relying on the loads, and is the better fix
-for the next revision of the comparator.
+the logic; with its own estimate (20 fF against 12 fF) the latch settled at
+power-up and the bench read 0.59 uA.
+
+The loads no longer decide it. PD is now a third input of the NOR that gives
+q, so power-down holds the latch at q low whatever the supply ramp left. In
+hand runs of the pd deck at the fast corner with 20 fF on both d and db
+(2026-12-21), the latch was started high and at mid-rail by .ic. The previous
+comparator still held d at 1.32 V after 2 us of power-down, and the present
+one holds it at 2 uV from both starts, with 0.583 uA from vdda.
 
 2.8 Time step collapse at tt
 ----------------------------

@@ -6,36 +6,45 @@ OTA and CMFB
 =========
 
 The OTA is a fully differential folded cascode with a PMOS input pair at
-vcmi. The tail, the PMOS sources, the NMOS folding sinks and both cascodes
-are whole multiples of the bias units and run at their current density. The
-input devices are seven input units of the bias block (w=10u l=0.5u each)
-with the n-well tied to the tail, the geometry for which the constant-gm bias
-holds the input gm. The folding sinks are driven by vcmfb, whose nominal
-level is vbn.
+vcmi. The tail, the PMOS sources, the NMOS folding sinks and the NMOS
+cascodes are whole multiples of the bias units and run at their current
+density. The PMOS cascodes are eight unit widths carrying four units of
+current, so they run at half the unit density. The input devices are nine
+input units of the bias block (w=10u l=0.5u each) with the n-well tied to the
+tail, the geometry for which the constant-gm bias holds the input gm. The
+folding sinks are driven by vcmfb, whose nominal level is vbn.
 
-At ff, 85 C and 1.08 V the output stack must fit a sink, an NMOS cascode, a
-PMOS cascode and a PMOS source under 0.65 V, because the output swings
-0.43 V. The units are therefore wide and at a low current density (PMOS
-w=16u, NMOS sink w=4u, NMOS cascode w=8u), which lowers their saturation
-voltage by 40 to 60 mV each at that corner against the first cut. The vbpc
-replica leaves the PMOS sources a margin of 15 to 35 mV, and the booster
-reference holds the folding nodes 50 to 100 mV above the sink saturation
-voltage. vcmo stays at vdda/2, which is the centre of the window left by the
-two stacks at every corner.
+Each output swings 0.2 V either side of vcmo, so at 1.08 V the sink and the
+NMOS cascode of the low output must fit under 0.34 V, and so must the PMOS
+source and cascode of the high output. A constant-gm bias fixes gm times R,
+so the overdrive is largest with slow, hot transistors and low resistors
+(ss, 85 C, bcs, the corner hot_ss_bcs), where the units carry 7.3 uA. The
+units are wide and at a low current density (PMOS w=16u, NMOS sink w=4u,
+NMOS cascode w=8u) to lower their saturation voltage. The PMOS cascodes at
+half density sit lower than the vbpc replica and leave the PMOS sources a
+margin of 33 to 65 mV. The booster reference holds the folding nodes 16 to
+89 mV above the sink saturation voltage over the corners. vcmo stays at
+vdda/2, which is the centre of the window left by the two stacks at every
+corner.
 
 The lv NMOS reaches a gm/gds of only 15 to 22 at l=0.5u and 1u, so each NMOS
 cascode gate is driven by its own booster, a PMOS pair with a long NMOS
 mirror load, which holds the folding node at a reference. The reference is
-the folding-node level that vbnc sets on one unit sink, taken from a 5 uA
-replica. The PMOS cascodes are driven from vbpc directly.
+the folding-node level that vbnc sets on one unit sink under a cascode three
+quarters of a unit wide, taken from a 5 uA replica. The narrow cascode puts
+the folding nodes 13 to 19 mV lower than a unit cascode would, which is
+headroom for the NMOS cascode of the low output. The PMOS cascodes are driven
+from vbpc directly.
 
-The output branches carry 30 uA, set by the slew of the settling step. The
-sinks are one unit short of the tail, so a fully steered pair cuts one NMOS
-cascode off, and its booster then drives the cascode gate to vssa. A source
-follower on each booster output stops the gate about 0.3 V below its running
-level. Its gate sits one cascode Vgs above the reference sink diode, in the
-same 5 uA branch, so the clamp level tracks the booster outputs and the
-followers draw under 10 nA in normal operation.
+The output branches carry 20 uA and the tail 90 uA. The output resistance
+rises with the lower branch current, and the input gm with the larger tail,
+at the same total current. The sinks carry half the tail plus a branch, five
+units short of the tail, so a fully steered pair cuts one NMOS cascode off,
+and its booster then drives the cascode gate toward vssa. A source follower
+on each booster output stops the gate 0.23 V below its running level at the
+slow corner. Its gate sits one cascode Vgs above the reference sink diode, in
+the same 5 uA branch, so the clamp level tracks the booster outputs and the
+followers draw under 30 nA in normal operation.
 
 The CMFB is a switched-capacitor circuit with no static current. Sense
 capacitors of 50 fF connect each output to vcmfb. Four refresh capacitors of
@@ -76,25 +85,29 @@ cmfb    pd       input      power-down, active high
 ==========
 
 The branches of the OTA are listed in the following table, with their
-currents at tt and 1.2 V. The OTA draws about 167 uA (200 uW) at that corner.
+nominal currents at 5 uA per unit. The PMOS cascode units count widths.
 
 ==================  ==============================  =====  =======
 Branch              Devices                         Units  Current
 ==================  ==============================  =====  =======
-tail                PMOS w=224u l=1u                14     70 uA
-input pair          PMOS w=70u l=0.5u, each side    7      35 uA
+tail                PMOS w=288u l=1u                18     90 uA
+input pair          PMOS w=90u l=0.5u, each side    9      45 uA
 folding sinks       NMOS w=52u l=1u, each side      13     65 uA
-NMOS cascodes       NMOS w=48u l=0.5u, each side    6      30 uA
-PMOS cascodes       PMOS w=96u l=0.5u, each side    6      30 uA
-PMOS sources        PMOS w=96u l=1u, each side      6      30 uA
+NMOS cascodes       NMOS w=32u l=0.5u, each side    4      20 uA
+PMOS cascodes       PMOS w=128u l=0.5u, each side   8      20 uA
+PMOS sources        PMOS w=64u l=1u, each side      4      20 uA
 booster tails       PMOS w=32u l=1u, each side      2      10 uA
-booster reference   one unit source, cascode, sink  1      5 uA
+booster reference   3/4-width cascode, unit sink    1      5 uA
 ==================  ==============================  =====  =======
 
-Each booster output carries 0.1 pF and each OTA output 75 fF of cap_cmim for
-compensation. The CMFB adds a 0.2 pF cap_cmim from vcmfb to vssa. The input
-gm is 0.62 mS at the slow corner, 0.68 mS at tt and 0.77 mS at the fast
-corner (operating point, zero output).
+An operating point at tt and 1.2 V (hand run of the OTA with the bias at
+zero output) gives 5.56 uA per unit. The OTA then draws 168.7 uA (202 uW),
+which is 99.1 uA in the tail, 21.0 uA in each output branch, 11.0 uA in each
+booster tail and 5.6 uA in the reference. That is 1.8 uA more than the
+sizing with 30 uA branches. Each booster output carries 0.1 pF and each OTA
+output 38 fF of cap_cmim for compensation. The input gm is 0.80 mS at the
+slow corner and 1.08 V, 0.88 mS at tt and 0.99 mS at the fast corner and
+1.32 V (operating points at zero output).
 
 4. Testbenches
 ==============
@@ -132,41 +145,82 @@ than 50 mV from vcmi.
 ==============
 
 The gain and settling figures of the schematic with the bias block, from
-the clean-clone run of commit 7b5f4bd on 2026-12-21 (signoff run
-signoff/assira.toml), are listed in the following table. The ota_dc figures
-are in dB and the settling of the integ_settle bench in ns.
+signoff sim at each corner and supply (scratch runs), are listed in the
+following table. The ota_dc figures are in dB and the settling of the
+integ_settle bench in ns.
 
 =================  =====  =====  =====  =====  =====  =====
 Corner             tt     tt     slow   slow   fast   fast
 vdda (V)           1.08   1.32   1.08   1.32   1.08   1.32
 =================  =====  =====  =====  =====  =====  =====
-gain_min_db        66.0   69.6   68.7   70.2   60.7   67.1
-gain_zero_db       68.1   70.6   70.2   71.1   65.8   68.3
-settle_ns          24.4   20.4   38.6   20.9   17.0   15.1
+gain_min_db        71.4   74.2   74.8   75.7   65.2   71.1
+gain_zero_db       72.8   74.9   75.7   76.4   69.9   71.8
+settle_ns          23.8   22.3   31.1   22.9   17.9   20.4
 =================  =====  =====  =====  =====  =====  =====
 
-The ota_loop figures of the same run at the corner supply are listed in the
-following table, with the phase margins in degrees.
+The ota_loop figures of signoff sim at the corner supply (scratch run) are
+listed in the following table, with the phase margins in degrees.
 
 =================  =====  =====  =====
 Corner             tt     slow   fast
 =================  =====  =====  =====
-dm_pm_ph1_deg      74.4   74.4   73.3
-dm_pm_ph2_deg      85.7   87.9   84.7
-cm_pm_ph1_deg      82.1   74.9   84.2
-cm_pm_ph2_deg      87.2   78.7   87.6
-ugf_mhz (ph2)      45.9   41.2   54.1
-ugf_ph1_mhz        131    133    145
-cm_ugf_mhz (ph2)   29.9   26.2   31.4
-dm_loop_gain_db    63.1   64.3   61.1
+dm_pm_ph1_deg      68.6   68.1   67.6
+dm_pm_ph2_deg      81.5   84.1   80.1
+cm_pm_ph1_deg      73.9   68.2   76.0
+cm_pm_ph2_deg      82.2   73.0   82.7
+ugf_mhz (ph2)      55.2   50.3   64.3
+ugf_ph1_mhz        142    146    155
+cm_ugf_mhz (ph2)   37.4   32.7   38.6
+dm_loop_gain_db    66.2   68.5   63.1
 =================  =====  =====  =====
+
+The figures at the crossing corners, from signoff sim of the crossing
+configuration (scratch runs), are listed in the following table. ota_dc runs
+at the corner supply and integ_settle at 1.08 V. integ_settle was not run at
+hot_ss_bcs.
+
+=================  ======  ======  ======  ======  ======
+Corner             cold    hot     hot     hot     cold
+                   ss bcs  ss bcs  ff bcs  ff wcs  ff wcs
+vdda, ota_dc (V)   1.08    1.08    1.08    1.08    1.32
+=================  ======  ======  ======  ======  ======
+gain_min_db        73.7    63.5    65.2    67.3    75.7
+gain_zero_db       74.8    70.5    69.9    70.1    76.3
+settle_ns          17.7    --      17.9    26.0    30.8
+=================  ======  ======  ======  ======  ======
+
+The saturation margins at zero output, from operating points of the OTA with
+the bias in a hand run whose deck is not one of the project's benches, are
+listed in the following table in mV. The margin is the drain-source voltage
+less the model's saturation voltage.
+
+=================  ====  ====  ====  ====  ====  ====  =======  =======
+Corner             tt    tt    slow  slow  fast  fast  hot ss   cold ff
+                                                       bcs      wcs
+vdda (V)           1.08  1.32  1.08  1.32  1.08  1.32  1.08     1.32
+=================  ====  ====  ====  ====  ====  ====  =======  =======
+folding sink       39    43    41    89    34    38    72       16
+PMOS source        45    52    33    49    57    65    58       38
+NMOS cascode       248   366   307   371   198   316   160      449
+PMOS cascode       243   355   314   405   177   288   179      425
+OTA tail           263   421   264   408   268   425   201      488
+=================  ====  ====  ====  ====  ====  ====  =======  =======
+
+With the estimated layout loads added to a scratch copy of the netlist
+(25 fF on each output, 10 fF on each input, 20 fF on each folding node and
+40 fF on the tail), a hand run of the integ_settle deck at the slow corner and
+1.08 V settles in 30.8 ns, and hand runs of the ota_loop deck give a phase-1
+margin of 66.9, 67.4 and 66.5 deg at the slow, tt and fast corners. The
+phase-2 unity-gain frequency at the slow corner, 50.3 MHz on the schematic
+and 49.1 MHz with the layout loads, is a closed-loop time constant of 3.2 ns.
 
 The output common mode after pd falls was measured with the integrator held
 in its reset state (summing nodes on vcmi, outputs shorted in ph2) and the
 clocks running, sampled at the end of each ph2, in a hand run whose deck is
-not one of the project's benches. The times from pd falling until the output common mode
-and vcmo stay within 5 mV of their final values are listed in the following
-table, in ns.
+not one of the project's benches. The run was made with 30 uA output
+branches and has not been repeated with the present sizing. The times from
+pd falling until the output common mode and vcmo stay within 5 mV of their
+final values are listed in the following table, in ns.
 
 =================  =====  =====  =====
 Corner             tt     slow   fast
@@ -253,6 +307,36 @@ ss, -40 C (56.8 ns). One of w=2u l=0.5u on the cascode-geometry diode gave
 75 fF with 50 fF on the outputs gave 43.8 ns, 50 fF on the outputs alone
 41.7 ns and sense caps of 75 fF 41.4 ns, so all three stay as they were.
 
+With 30 uA branches and a 14-unit tail the gain at hot_ss_bcs was 57.2 dB
+(signoff sim of the crossing configuration). At +/-0.4 V the NMOS cascode of
+the low output sat 63 mV inside triode and the PMOS cascode of the high output
+had 4 mV of margin. The vbnc replica left the folding sinks 91 mV at that
+corner against 29 to 64 mV elsewhere, because the drain voltage of its triode
+device grows as the mobility falls. The sizing figures below come from a DC
+sweep of the OTA with the bias, its output servoed and its common mode held
+by an ideal loop, which read within 0.4 dB of ota_dc at hot_ss_bcs, and from
+hand runs of the integ_settle deck at the slow corner and 1.08 V.
+
+Two units taken from each branch and given to the tail raised hot_ss_bcs to
+60.3 dB and brought the settling from 38.6 to 30.8 ns. PMOS cascodes at half
+density added 0.4 dB at hot_ss_bcs and 1.6 dB at tt. At a third of the
+density they lost 0.4 dB at hot_ss_bcs and at the fast corner and 1.08 V.
+PMOS sources of l=2u lost 0.1 to 1.3 dB at every corner. With the changes
+below, NMOS cascodes at half density lost 0.9 dB at the fast corner and
+1.08 V, and a 16-unit tail with 5-unit branches gave 62.8 dB at hot_ss_bcs
+and 30.8 ns.
+
+A booster reference cascode of half a unit width gave 64.6 dB at hot_ss_bcs,
+but it left the folding sinks -2 to 17 mV at the ff corners, and the clamp
+followers drew 34 to 47 nA there, which cost 0.7 dB at the fast corner and
+1.08 V. The three-quarter width is kept. A clamp diode of twice the width cut
+the follower current at the ff corners but let the gate fall 11 mV further at
+the slow corner, and the settling rose by 1.5 ns.
+
+Without the output compensation caps the phase-1 margin was 66.9 deg at the
+slow corner (65.8 deg with the layout loads) and the settling 1.2 ns shorter
+than with 75 fF. 38 fF is kept as a compromise.
+
 A start window that tied vcmfb to vbn for about 300 ns after pd fell made
 the wake-up worse. The outputs fell to 0.18 V during the window and the
 refresh caps then pulled vcmo down by 20 mV, which the divider removes
@@ -261,26 +345,24 @@ slowly. The CMFB start was left as it is.
 7. Open points
 ==============
 
-The settling row is missed at the slow corner and 1.08 V by 1.3 ns. At that
-corner the units carry 3.4 uA, so the output branches slew with about
-20 uA. In the integ_settle deck the residue sampling capacitors are
-connected for the first time at the step, at 0 V, and pull both outputs about
-0.25 V down at the start of ph2. The common-mode recovery then shares the
-slew current with the step. In the converter they hold the previous residue,
-which sits near vcmo.
+The settling at the slow corner and 1.08 V ends on an overshoot of 3 mV,
+which decays as the clamped booster gate returns. The clamp level follows
+rtop, which sits 0.06 V above fref at the fast corner and 0.23 V at the slow
+corner, so the clamp is deepest at the slow corner, where the booster current
+is lowest.
+
+At ss, -40 C and 1.2 V or more the bias start-up node stays above 0.39 V in
+the DC operating point, and its pull on the core gate raises the unit current
+at the slow corner and 1.32 V to 5.74 uA, against 3.70 uA at 1.08 V.
 
 The output common mode settles within 5 mV in 1.0 us at tt and 1.3 us at the
-slow corner, against 800 ns. vcmfb starts from vssa, so the outputs rise to
-0.8 V before the refresh caps lift vcmfb, and the refresh caps kick vcmo,
-which its divider then restores. vcmi is pushed to 0.5 V by the same
-excursion through C2.
+slow corner, against 800 ns, with the previous sizing. vcmfb starts from
+vssa, so the outputs rise to 0.8 V before the refresh caps lift vcmfb, and
+the refresh caps kick vcmo, which its divider then restores. vcmi is pushed
+to 0.5 V by the same excursion through C2.
 
-The PMOS source margin of 15 to 35 mV is below the 50 to 100 mV of the first
-cut, and at ff, 85 C and 1.08 V the gain row is met by 0.7 dB. Neither has
-been run with mismatch.
+The folding sinks have 16 mV of margin at cold_ff_wcs and 23 mV at
+hot_ff_low_wcs, and none of the margins has been run with mismatch.
 
-The design target of 70 dB at zero output is met at the slow corner and at
-tt and 1.32 V only.
-
-The OTA draws about 167 uA at tt and 1.2 V (200 uW), the bias 24.4 uA. The
-analog power row has not been run with this OTA.
+The OTA draws 168.7 uA at tt and 1.2 V (202 uW). The analog power row has
+not been run with this sizing.

@@ -8,7 +8,9 @@ gain of one half (C1 = 0.4 pF, C2 = 0.8 pF). A counter holds the number of
 positive decisions N, the chip's 6-bit SAR digitizes the held residue, and the
 logic combines N, the SAR code and a digital correction of the OTA's finite
 gain, E1 = T·S/8192 with the trim code T on the E1[9:0] pins, into the output
-code.
+code. A START during a frame's hold cycle chains the next frame at once
+(back-to-back mode, one code every 34 cycles), and a START elsewhere in a frame
+is ignored.
 
 ```
             VRH VRL                         E1[9:0]   SAR_CODE[5:0]

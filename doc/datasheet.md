@@ -48,9 +48,13 @@ PD clears READY and ends a running frame at once, without a code. A frame whose
 hold cycle has ended keeps its result until SAR_VALID, also through power-down.
 READY rises 0.7 to 0.8 µs after PD falls, whatever the phase of the release, and
 a START that is high then begins the reset cycle on the next rising edge, so a
-conversion starts 0.8 to 0.9 µs after PD falls. A START before READY is held, and
-a START during a frame is ignored. Outside a frame's cycles 1 to 33 the
-integrator is reset in every phase 2.
+conversion starts 0.8 to 0.9 µs after PD falls. A START at any time after PD
+falls and before READY is held until READY, including one inside the
+synchroniser's first two clock edges. A START during cycles 0 to 32 of a frame
+is ignored. A START during the hold cycle (cycle 33) chains the next frame,
+whose reset cycle follows at once: this is the back-to-back mode, in which a
+START held high converts continuously, one code every 34 cycles. Outside a
+frame's cycles 1 to 33 the integrator is reset in every phase 2.
 
 The SAR samples the residue at the end of phase 2 of the hold cycle, when
 SAR_TRACK falls. Only a SAR_VALID that rises after that counts. If the next
