@@ -36,13 +36,69 @@ bench: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Own tests, then the whole sign-off; its last line is the verdict.
-test: cosim
+test: cosim layout
 	python3 -m pip install --no-cache-dir -q pytest
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory signoff
 
-signoff: cosim
-	signoff run $(CONFIG)
+# The three configurations run side by side, each logging to build/; the
+# drawn core and the crossings print first, the converter's verdict last.
+signoff: cosim layout
+	mkdir -p $(BUILD)
+	status=0; \
+	signoff run signoff/integrator.toml > $(BUILD)/signoff_integrator.log 2>&1 & integrator=$$!; \
+	signoff run signoff/crossings.toml > $(BUILD)/signoff_crossings.log 2>&1 & crossings=$$!; \
+	signoff run $(CONFIG) > $(BUILD)/signoff_assira.log 2>&1 || status=1; \
+	wait $$integrator || status=1; \
+	wait $$crossings || status=1; \
+	cat $(BUILD)/signoff_integrator.log $(BUILD)/signoff_crossings.log $(BUILD)/signoff_assira.log; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+CROSSINGS       := cold_ss_bcs hot_ff_low_bcs hot_ff_low_wcs hot_ss_bcs cold_ff_wcs
+CROSSING_BENCHES := bias_start ota_dc ota_loop integ_settle switch_ron comp_offset pd
+
+.PHONY: crossings
+
+# Each block's shortest bench once at every crossing corner, four at a time;
+# the figures are collected in build/crossings/summary.txt.
+crossings: cosim
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo $$corner $$bench; done; done | xargs -P 4 -n 2 sh -c \
+	    'signoff sim signoff/crossings.toml $$1 --corner $$0 --out $(BUILD)/crossings/$$0_$$1 \
+	        > $(BUILD)/crossings/$$0_$$1.log 2>&1 || echo "$$0 $$1 failed"'
+	grep -h -e '^[a-z_]* [a-z_]*:' $(BUILD)/crossings/*.log | sort > $(BUILD)/crossings/summary.txt
+	cat $(BUILD)/crossings/summary.txt
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+.PHONY: layout clean-layout
+
+LAYOUT     := $(BUILD)/layout
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LVS_CELLS  := integrator ota cmfb caparray switches
+
+# The drawn cells, and for LVS copies of their schematics without the
+# estimated wire loads, which signoff refuses as ideal elements.
+layout: layout/integrator.tcl $(foreach cell,$(LVS_CELLS),cells/$(cell).spice)
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)/schematic
+	for cell in $(LVS_CELLS); do \
+	    sed '/cparasitic/d' cells/$$cell.spice > $(LAYOUT)/schematic/$$cell.spice; \
+	done
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	! grep -E '^Error|has no pin' $(LAYOUT)/magic.log
+
+clean-layout:
+	rm -rf $(LAYOUT)
 
 clean:
 	rm -rf $(BUILD)

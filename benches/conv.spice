@@ -8,10 +8,10 @@ conv: five DC inputs back to back, raw and corrected codes
 .option method=gear reltol=1e-3
 
 * Trim as a tester would program it, T = round(2^17 C1 / (C2 A)). A is the
-* gain at zero output that ota_dc printed at tt, 68.1 dB at 1.08 V and 70.6 dB
-* at 1.32 V (signoff sim of ota_dc at tt, 2026-12-20), taken as their mean,
-* 69.35 dB or 2933, which gives T = 22.
-.param trim=22
+* gain at zero output that ota_dc printed at tt, 72.80 dB at 1.08 V and
+* 74.88 dB at 1.32 V (signoff sim of ota_dc at tt, 2026-12-21), taken as their
+* mean, 73.84 dB or 4924, which gives T = 13.
+.param trim=13
 
 .include benches/harness.spice
 

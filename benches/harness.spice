@@ -5,6 +5,12 @@
 * The deck that includes this sets .param trim and defines the sources vinp_src,
 * vinn_src, pd_src and start_src, with a 0 V to {vddd} swing for the last two.
 
+* A conductance of 1e-10 S (default 1e-12) beside every junction. With the
+* default, transients with trtol above 1 stopped with a time step too small
+* as the delayed phase 1 rose. At 0.6 V it moves a held 0.5 pF residue by
+* 12 uV (0.001 LSB) in the 100 ns that it is held.
+.option gmin=1e-10
+
 * ------------------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------------------

@@ -46,16 +46,16 @@ def residue_plot(run_root):
     times, levels = measure.read_waveform(find(run_root, "conv", "tt", "residue.txt"))
     line_plot("residue_tt.png", [t * 1e6 for t in times], [v * 1e3 for v in levels],
               "time (us)", "VRESP - VRESN (mV)",
-              "Integrator output over the five conv inputs (conv, tt, schematic)")
+              "Integrator output over the five conv inputs (conv, tt, extracted integrator)")
 
 
 def settling_plot(run_root):
-    times, levels = measure.read_waveform(find(run_root, "integ_settle", "tt_vdd_1.08", "settle.txt"))
+    times, levels = measure.read_waveform(find(run_root, "integ_settle", "slow_vdd_1.08", "settle.txt"))
     start = 1.54e-6
     kept = [(t, v) for t, v in zip(times, levels) if start <= t <= start + 120e-9]
-    line_plot("settling_tt.png", [(t - start) * 1e9 for t, _ in kept], [v * 1e3 for _, v in kept],
+    line_plot("settling_slow.png", [(t - start) * 1e9 for t, _ in kept], [v * 1e3 for _, v in kept],
               "time from 1.54 us (ns)", "output step (mV)",
-              "Integrator step of 0.2 V (integ_settle, tt, 1.08 V, schematic)")
+              "Integrator step of 0.2 V (integ_settle, slow, 1.08 V, extracted)")
 
 
 if __name__ == "__main__":

@@ -126,3 +126,26 @@ any delay in the Verilog. The harness now sets the d_cosim delay to 0.3 ns and
 the wrapper has none. A hand run of the harness at tt (signoff sim,
 2026-12-21) reads the enables 0.37 to 0.38 ns after the clock crossing: 10 ps
 of input bridge, 0.3 ns of register and half the output bridge's edge.
+
+2.10 Time step collapse with a looser trtol
+-------------------------------------------
+
+ngspice lowers trtol to 1 in any deck with XSPICE devices, and `set xtrtol`
+raises it again. With xtrtol of 3 or 5 the conv deck stopped with 'timestep
+too small' at every corner (signoff sim and hand runs, 2026-12-21): at tt at
+8.91 us (xtrtol 3) and 10.41 us (xtrtol 5), at the slow corner at 5.11 us and
+at the fast corner at 8.31 us. Every stop fell 7 to 8.5 ns after a rising
+clock edge. The nodes of the last 27 ns before the tt stop, saved one by one,
+show the delayed phase 1 rising from an undershoot of -0.14 V while the
+comparator was still regenerating. More Newton iterations per step (itl4 of
+100) stopped at the same time point, trapezoidal integration stopped at
+2.46 us, and a shunt of 1e10 ohm on every node stopped at 9.65 us.
+
+A conductance of 1e-10 S beside every junction (gmin, default 1e-12 S) let
+the slow-corner deck run through its stop with xtrtol of 5. So did xtrtol of
+2 and reltol of 5e-4, both more slowly. gmin is set in the harness, so it
+applies to every whole-circuit bench. At 0.6 V it moves a held 0.5 pF residue
+by 12 uV in the 100 ns that the residue is held, 0.001 LSB of the code. The
+stop is not understood inside ngspice, and 2.8 still holds: a later change can
+meet it again, and the whole-circuit runs of each clean-clone run are the
+check.
