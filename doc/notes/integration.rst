@@ -149,3 +149,39 @@ by 12 uV in the 100 ns that the residue is held, 0.001 LSB of the code. The
 stop is not understood inside ngspice, and 2.8 still holds: a later change can
 meet it again, and the whole-circuit runs of each clean-clone run are the
 check.
+
+3. Simulation cost
+==================
+
+Device evaluation is most of a whole-circuit transient ('Matrix load time' in
+`rusage all`), so the cost follows the number of iterations. The first
+5.2 us of the conv deck at tt (one frame and a half) was run by hand with
+each setting on 2026-12-21, on the schematic of the OTA before its last
+resizing, one core each with other runs beside it. Each was compared with a
+reference run at reltol 1e-4 and trtol 1 at the end of every clock cycle
+(51 cycles), as listed in the following table.
+
+=============================  ==========  ===========  ===============
+Setting (reltol 1e-3, gear)    Iterations  Time points  Largest residue
+                                                        difference (mV)
+=============================  ==========  ===========  ===============
+reference (reltol 1e-4)        198,810     59,377       0
+trtol 1 (ngspice's own)        100,944     26,942       0.50
+xtrtol 3                       77,259      17,607       0.33
+xtrtol 3, print step 5 ns      74,372      16,509       0.44
+xtrtol 5                       67,627      13,949       0.25
+=============================  ==========  ===========  ===============
+
+xtrtol of 5 is used (signoff/assira.toml), with gmin of 1e-10 S in the
+harness (2.10). A residue difference of 1 mV is 0.08 LSB of the code.
+
+The extracted integrator has 306 transistors (one for each finger) and 1,187
+wiring capacitances. The same 5.2 us at xtrtol 5 took 317 s against 221 s on
+the schematic, in the same number of iterations (65,000), because each
+iteration loads more devices (274 s against 198 s). Merging each
+transistor's parallel fingers back into one device cut it only to 307 s,
+so the benches simulate Magic's netlist as it is.
+
+The power bench averages the first frame instead of the second, which
+shortens it from 7.9 to 4.5 us. On the schematic at tt the two frames gave
+250.89 and 250.91 uW (signoff sim, 2026-12-21).
