@@ -28,11 +28,11 @@ $(COSIM): $(RTL) tb/assira_cosim.sv
 # ------------------------------------------------------------------------------
 
 # The five codes of the conversion bench at the typical corner
-convert: cosim
+convert: cosim layout
 	signoff sim $(CONFIG) conv --corner tt
 
 # One bench at one corner, e.g. make bench BENCH=ota_dc CORNER=slow
-bench: cosim
+bench: cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Own tests, then the whole sign-off; its last line is the verdict.

@@ -142,8 +142,8 @@ will carry it. No limit of the specification was eased.
        The booster reference cascode is three quarters of a unit, which puts
        the folding nodes 13 to 19 mV lower, the output branches carry 20 uA
        instead of 30 uA for more output resistance, and the PMOS cascodes run
-       at half density. ota_dc there now reads 63.5 dB (signoff sim, scratch
-       run), against a budget of 62 dB.
+       at half density. ota_dc there now reads 63.5 dB (the clean-clone CI
+       run of commit f2e941c), against a budget of 62 dB.
      - ota_dc at hot_ss_bcs of signoff/crossings.toml (own row
        ota_gain_headroom, run in CI); ota_dc at every corner (row ota_gain).
    * - R17
@@ -154,9 +154,9 @@ will carry it. No limit of the specification was eased.
      - Two units of current moved from each output branch to the tail, so the
        input pair has nine units and 0.88 mS at tt at the same total current,
        and the output compensation capacitors are 38 fF instead of 75 fF. The
-       schematic reads 31.1 ns at slow, 1.08 V, and 30.8 ns with the
-       estimated extraction adders (signoff sim and hand runs, scratch), with
-       the phase-1 margin above 66 degrees.
+       schematic read 31.1 ns at slow, 1.08 V, with the phase-1 margin above
+       66 degrees (signoff sim, 2026-12-21). The drawn integrator reads
+       35.7 ns there after extraction (clean-clone CI run of commit f2e941c).
      - integ_settle at every corner and both supply ends (row settling on the
        schematic in signoff/assira.toml, and on the extracted integrator in
        signoff/integrator.toml).
@@ -172,7 +172,10 @@ will carry it. No limit of the specification was eased.
      - wake prints cm_settle_ns, the time after release at which VCMO, VCMI
        and the output common mode stay within 5 mV (own row
        common_mode_wake, at most 800 ns at every corner), and
-       first_error_lsb (row wake).
+       first_error_lsb (row wake). With the extracted integrator the row
+       reads 762, 862 and 662 ns at tt, slow and fast, and misses at slow by
+       one clock cycle (pending, with its attempts); wake reads 0, 1 and
+       0 LSB.
    * - R19
      - The comparator's SR latch kept whatever state the supply ramp left
        through power-down, because the strobe is low and both set inputs are

@@ -82,27 +82,28 @@ The bias_start bench releases pd through 1 kohm with a 0.5 ns edge after
 it drives and a 50 fF route. The start-up time runs from pd crossing vdda/2
 until every output stays within 1% of vdda of its value at 2 us after
 release. The figures of the schematic at the corner supplies, from the
-clean-clone run of commit 7b5f4bd on 2026-12-21 (signoff run
+clean-clone CI run of commit f2e941c on 2026-12-21 (signoff run
 signoff/assira.toml), are listed in the following table.
 
 =========  ======  ======  ======
 Corner     tt      slow    fast
 vdda (V)   1.20    1.08    1.32
 =========  ======  ======  ======
-startup    350     228     306
-idd (uA)   24.39   15.88   36.28
-ipd (nA)   2.23    0.027   103.4
-iunit      5.19    3.46    7.37
+startup    353     203     306
+idd (uA)   30.15   21.64   40.95
+ipd (nA)   2.27    0.031   103.6
+iunit      5.24    3.50    7.44
 vbp (V)    0.777   0.601   0.956
 vbpc (V)   0.618   0.483   0.759
 vbn (V)    0.313   0.375   0.260
 vbnc (V)   0.496   0.530   0.483
 vcmi (V)   0.306   0.237   0.376
-vcmo (V)   0.599   0.540   0.660
+vcmo (V)   0.599   0.539   0.660
 =========  ======  ======  ======
 
 Start-up is in ns and iunit is the current of one cascoded vbp unit in uA.
-At tt the block draws 29.3 uW. vbpc and vbnc settle last at tt.
+At tt the block draws 36.2 uW, most of the rise from the earlier 29.3 uW in the
+rppd VCMO divider. vbpc and vbnc settle last at tt.
 
 A hand run of the bias_start deck with the start node saved (signoff sim at
 tt, slow and fast, 2026-12-21) shows start falling below 0.3 V 92, 470 and

@@ -144,10 +144,12 @@ than 50 mV from vcmi.
 5. Performance
 ==============
 
-The gain and settling figures of the schematic with the bias block, from
-signoff sim at each corner and supply (scratch runs), are listed in the
-following table. The ota_dc figures are in dB and the settling of the
-integ_settle bench in ns.
+The gain and settling figures with the bias block are listed in the
+following table. The ota_dc figures (dB) are of the schematic, from the
+clean-clone CI run of commit f2e941c, which gave the same figures as signoff
+sim before it. The settling of the integ_settle bench (ns) is given for the
+schematic (signoff sim, 2026-12-21) and for the drawn integrator after
+extraction (the same CI run).
 
 =================  =====  =====  =====  =====  =====  =====
 Corner             tt     tt     slow   slow   fast   fast
@@ -156,9 +158,11 @@ vdda (V)           1.08   1.32   1.08   1.32   1.08   1.32
 gain_min_db        71.4   74.2   74.8   75.7   65.2   71.1
 gain_zero_db       72.8   74.9   75.7   76.4   69.9   71.8
 settle_ns          23.8   22.3   31.1   22.9   17.9   20.4
+settle_ns, ext.    26.9   25.2   35.7   25.5   20.7   24.5
 =================  =====  =====  =====  =====  =====  =====
 
-The ota_loop figures of signoff sim at the corner supply (scratch run) are
+The ota_loop figures at the corner supply, from signoff sim on 2026-12-21
+(the worse-phase margins are the same in the CI run of commit f2e941c), are
 listed in the following table, with the phase margins in degrees.
 
 =================  =====  =====  =====
@@ -175,7 +179,8 @@ dm_loop_gain_db    66.2   68.5   63.1
 =================  =====  =====  =====
 
 The figures at the crossing corners, from signoff sim of the crossing
-configuration (scratch runs), are listed in the following table. ota_dc runs
+configuration on 2026-12-21 (the same as `make crossings` gave on commit
+d43cbf8), are listed in the following table. ota_dc runs
 at the corner supply and integ_settle at 1.08 V. integ_settle was not run at
 hot_ss_bcs.
 

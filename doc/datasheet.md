@@ -64,35 +64,62 @@ valid SAR code after 24 clock cycles.
 
 ## 4 Characteristics
 
-The characteristics are listed in the following table. Where a row runs at both supply ends, the two values at a corner are given for 1.08 and 1.32 V.
+The integrator core is drawn and every bench that contains it simulates its
+extracted netlist; the other blocks are simulated from their schematics with
+estimated wire loads. The characteristics are listed in the following table.
+Where a row runs at both supply ends, the two values at a corner are given
+for 1.08 and 1.32 V.
 
-| Row | Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| OTA DC gain over ±0.4 V output | ota_dc.gain_min_db | ≥ 60 dB | 66.0 / 69.6 | 68.7 / 70.2 | 60.7 / 67.1 |
-| OTA loop phase margin, worse phase | ota_loop.dm_pm_deg | ≥ 60° | 74.4 | 74.4 | 73.3 |
-| CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | 82.1 | 74.9 | 84.2 |
-| Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | 350 | 228 | 306 |
-| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | 24.4 / 20.4 | 38.6 / 20.9 | 17.0 / 15.1 |
-| Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | 2.75 | | |
-| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | 1 | 1 | 2 |
-| Same, raw code (T = 0) | conv.raw_max_error_lsb | reported | 1 | 1 | 2 |
-| Conversion start after PD release | wake.start_ns | ≤ 1000 ns | 864 | 864 | 864 |
-| First conversion against a settled one | wake.first_error_lsb | ≤ 1 LSB | 0 | 1 | 0 |
-| Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | 242 | | |
-| Power-down current | pd.vdda_ua | ≤ 1 µA | | | 0.59 |
-| Mid-rail switch on-resistance (own row) | switch_ron.ron_max_kohm | ≤ 5 kΩ | 0.55 | | |
+| Row | Figure | Limit | View | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| OTA DC gain over ±0.4 V output | ota_dc.gain_min_db | ≥ 60 dB | schematic | 71.4 / 74.2 | 74.8 / 75.7 | 65.2 / 71.1 |
+| OTA loop phase margin, worse phase | ota_loop.dm_pm_deg | ≥ 60° | schematic | 68.6 | 68.1 | 67.6 |
+| CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 73.9 | 68.2 | 76.0 |
+| Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | schematic | 353 | 203 | 306 |
+| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 26.9 / 25.2 | 35.7 / 25.5 | 20.7 / 24.5 |
+| Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | schematic | 2.75 | | |
+| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 2 | 1 | 2 |
+| Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 2 | 1 | 2 |
+| Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -2.9 | 0.1 | -3.4 |
+| Conversion start after PD release | wake.start_ns | ≤ 1000 ns | extracted | 864 | 864 | 864 |
+| First conversion against a settled one | wake.first_error_lsb | ≤ 1 LSB | extracted | 0 | 1 | 0 |
+| Common mode within 5 mV after PD release (own row) | wake.cm_settle_ns | ≤ 800 ns | extracted | 762 | **862** | 662 |
+| Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | extracted | 262 | | |
+| Power-down current | pd.vdda_ua | ≤ 1 µA | extracted | | | 0.59 |
+| Mid-rail switch on-resistance (own row) | switch_ron.ron_max_kohm | ≤ 5 kΩ | schematic | 0.55 | 1.10 | 0.41 |
+| OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.5 at hot_ss_bcs | | |
 
-Every figure is from the schematic, with estimated wire loads, in the run of `.ci/run` on a clean clone of commit 7b5f4bd on 2026-12-21 (`signoff run signoff/assira.toml`, report in build/signoff/assira), and each is computed by `benches/measure.py` from what its bench wrote. The conv bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and +0.39 V back to back with the trim at T = 22. It gave 11, 255, 511, 768 and 1012 at tt, 12, 255, 512, 768 and 1011 at slow and 10, 254, 511, 769 and 1013 at fast, against the ideal 12, 256, 512, 768 and 1011, with equal raw and corrected codes. The settling time counts from the step, when the bottom plates move (ph2d_shrt), which is 2.8 to 3.8 ns after phase 2 starts. The slow-corner settling has 1.4 ns of margin and the wake row at the slow corner sits at its limit, both on the schematic.
+Every figure is from the run of `.ci/run` on a clean clone of commit f2e941c
+on 2026-12-21, and each is computed by `benches/measure.py` from what its
+bench wrote. The conv bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and
++0.39 V back to back with the trim at T = 13. It gave 11, 255, 510, 767 and
+1011 at tt, 13, 255, 511, 767 and 1010 at slow and 10, 254, 511, 768 and 1012
+at fast, against the ideal 12, 256, 512, 768 and 1011, with equal raw and
+corrected codes. The settling time counts from the step, when the bottom
+plates move (ph2d_shrt). The common-mode row misses at the slow corner by one
+clock cycle. The same blocks met every row at the five crossing corners of
+signoff/crossings.toml, where transistors and passives sit at opposite ends.
+
+The drawn integrator measures 141.3 by 384.2 µm (54,280 µm²) and carries
+2,599 fF of extracted wiring. It has no DRC error in the kit's deck and
+matches its schematic in LVS (248 devices, 24 ports).
 
 ## 5 Plots
 
-Both plots are drawn by doc/plots.py from the run folders of the run named in
-section 4. The integrator output over the five conversions of the conv bench
-is shown in the following figure.
+The two waveform plots are drawn by doc/plots.py from the run folders of the
+run named in section 4, and the layout by doc/layout_png.py from
+build/layout/integrator.gds. The integrator output over the five conversions
+of the conv bench at tt is shown in the following figure.
 
 ![Integrator output](residue_tt.png)
 
-The integrator's response to a 0.2 V step in phase 2 is shown in the following
-figure.
+The extracted integrator's response to a 0.2 V step in phase 2 at the slow
+corner and 1.08 V, the worst case of the settling row, is shown in the
+following figure.
 
-![Integrator step](settling_tt.png)
+![Integrator step](settling_slow.png)
+
+The drawn integrator is shown in the following figure, with the capacitor
+array at the bottom, the OTA above it, then the CMFB and the switches.
+
+![Integrator layout](layout.png)
