@@ -13,7 +13,9 @@ sampling switch, a 0.5 pF cap_cmim on each residue output and an ideal 6-bit
 quantisation. The logic's outputs reach the clock generator through
 register-sized transistor drivers. The co-simulation delays every logic
 output by 0.3 ns, the clock-to-output of a kit flip-flop, the input bridges
-add 10 ps and the output bridges a 0.1 ns edge.
+add 10 ps and the output bridges a 0.1 ns edge. The integrator is its
+extracted layout, and the bias, clock generator and comparator are their
+schematics with estimated wire loads.
 
 2. Failures met
 ===============
@@ -174,6 +176,15 @@ xtrtol 5                       67,627      13,949       0.25
 
 xtrtol of 5 is used (signoff/assira.toml), with gmin of 1e-10 S in the
 harness (2.10). A residue difference of 1 mV is 0.08 LSB of the code.
+
+The setting was then checked over the whole conv bench at tt with the
+extracted integrator, on the circuit of commit f2e941c with the trim at
+T = 22 (signoff sim, 2026-12-21). The reference ran at reltol 1e-4 and trtol
+1 with the same gmin. Both gave the codes 11, 255, 510, 767 and 1011, raw and
+corrected, and the residues at the ends of all 214 clock cycles agreed within
+0.73 mV (0.24 mV on average), the largest difference at the end of the first
+frame's last cycle. The reference took about 77 CPU minutes (87 minutes of
+wall time beside other runs).
 
 The extracted integrator has 306 transistors (one for each finger) and 1,187
 wiring capacitances. The same 5.2 us at xtrtol 5 took 317 s against 221 s on
