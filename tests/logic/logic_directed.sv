@@ -137,6 +137,15 @@ module logic_directed;
   logic signed [9:0] frame_sum;
   logic [9:0]        frame_code;
 
+  // A frame started by a level START, with the codes and overruns counted so far
+  task automatic start_counted_frame();
+    before_codes = codes_seen;
+    before_overruns = overruns_seen;
+    start = 1'b1;
+    @(posedge busy);
+    start = 1'b0;
+  endtask
+
   initial begin
     #120 rst_n = 1'b1;
 
@@ -302,11 +311,7 @@ module logic_directed;
           "the held START gives exactly one frame");
 
     // START in cycle 20 is ignored
-    before_codes = codes_seen;
-    before_overruns = overruns_seen;
-    start = 1'b1;
-    @(posedge busy);
-    start = 1'b0;
+    start_counted_frame();
     repeat (20) @(posedge clk);
     #1 premise = busy && (dut.cycle == 6'd20);
     pulse_start();
@@ -318,11 +323,7 @@ module logic_directed;
           "START in cycle 20 gives no second frame and no OVERRUN");
 
     // START in the hold cycle chains the next frame
-    before_codes = codes_seen;
-    before_overruns = overruns_seen;
-    start = 1'b1;
-    @(posedge busy);
-    start = 1'b0;
+    start_counted_frame();
     @(posedge trk);
     #1 premise = busy && (dut.cycle == 6'd33);
     pulse_start();
