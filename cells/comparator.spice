@@ -51,9 +51,7 @@ XMQN2 q     qb     vssa  vssa  sg13_lv_nmos w=1u  l=0.13u ng=1   $ as XMQN1
 XMQN3 q     pd     vssa  vssa  sg13_lv_nmos w=1u  l=0.13u ng=1   $ as XMQN1
 * The PD device sits at the supply end of the stack, so that while awake it
 * holds the node below it at vdda and leaves one floating node, as a two-input
-* NOR has. With it in the middle, a whole-circuit run at tt stopped with a
-* time step too small during a decision, and the same run with this order
-* went through.
+* NOR has.
 XMQP3 qm    pd     vdda  vdda  sg13_lv_pmos w=4.5u l=0.13u ng=3  $ three in series, 1.5 times the two-stack width
 XMQP1 qp    down   qm    vdda  sg13_lv_pmos w=4.5u l=0.13u ng=3  $ as XMQP3
 XMQP2 q     qb     qp    vdda  sg13_lv_pmos w=4.5u l=0.13u ng=3  $ as XMQP3
