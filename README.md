@@ -86,7 +86,7 @@ iteration about 1.4 times as costly as the schematic's.
 | wake | 3 | 15.4 to 16.7 |
 | power | 1 | 6.2 |
 | pd | 1 | 0.8 |
-| integ_settle (in each of two configurations) | 6 | 4.7 to 6.4 |
+| integ_settle (the drawn core's configuration runs the same six again) | 6 | 4.7 to 6.4 |
 | ota_dc | 6 | 4.3 to 4.6 |
 | comp_offset | 30 | 0.6 to 1.1 |
 | switch_ron | 3 | 1.1 to 1.6 |
