@@ -158,7 +158,7 @@ vdda (V)           1.08   1.32   1.08   1.32   1.08   1.32
 gain_min_db        71.4   74.2   74.8   75.7   65.2   71.1
 gain_zero_db       72.8   74.9   75.7   76.4   69.9   71.8
 settle_ns          23.8   22.3   31.1   22.9   17.9   20.4
-settle_ns, ext.    26.9   25.2   35.7   25.5   20.7   24.5
+settle_ns, ext.    26.9   25.1   35.7   25.5   20.7   24.5
 =================  =====  =====  =====  =====  =====  =====
 
 The ota_loop figures at the corner supply, from signoff sim on 2026-12-21

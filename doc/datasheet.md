@@ -76,7 +76,7 @@ for 1.08 and 1.32 V.
 | OTA loop phase margin, worse phase | ota_loop.dm_pm_deg | ≥ 60° | schematic | 68.6 | 68.1 | 67.6 |
 | CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 73.9 | 68.2 | 76.0 |
 | Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | schematic | 353 | 203 | 306 |
-| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 26.9 / 25.2 | 35.7 / 25.5 | 20.7 / 24.5 |
+| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 26.9 / 25.1 | 35.7 / 25.5 | 20.7 / 24.5 |
 | Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | schematic | 2.75 | | |
 | Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 2 | 1 | 2 |
 | Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 2 | 1 | 2 |
