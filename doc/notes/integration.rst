@@ -152,6 +152,17 @@ stop is not understood inside ngspice, and 2.8 still holds: a later change can
 meet it again, and the whole-circuit runs of each clean-clone run are the
 check.
 
+2.11 Last code cut off by a shorter transient
+---------------------------------------------
+
+To save time the wake deck was cut from 16.3 to 14.2 us and the conv deck
+from 21.5 to 19 us, on the reckoning that each code follows its frame's hold
+cycle after the SAR's four cycles. The wake run at the slow corner then found
+no third code (signoff sim, 2026-12-21): the corrected code follows a valid
+SAR code only after the 24 cycles of the correction datapath, about 16 us in
+that deck. Both decks keep their lengths, which leave 0.3 to 0.7 us after the
+last code.
+
 3. Simulation cost
 ==================
 
