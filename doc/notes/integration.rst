@@ -160,8 +160,7 @@ from 21.5 to 19 us, on the reckoning that each code follows its frame's hold
 cycle after the SAR's four cycles. The wake run at the slow corner then found
 no third code (signoff sim, 2026-12-21): the corrected code follows a valid
 SAR code only after the 24 cycles of the correction datapath, about 16 us in
-that deck. Both decks keep their lengths, which leave 0.3 to 0.7 us after the
-last code.
+that deck. Both decks keep their lengths.
 
 3. Simulation cost
 ==================
