@@ -71,7 +71,7 @@ crossings: cosim
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    echo $$corner $$bench; done; done | xargs -P 4 -n 2 sh -c \
 	    'signoff sim signoff/crossings.toml $$1 --corner $$0 --out $(BUILD)/crossings/$$0_$$1 \
-	        > $(BUILD)/crossings/$$0_$$1.log 2>&1 || echo "$$0 $$1 failed"'
+	        > $(BUILD)/crossings/$$0_$$1.log 2>&1 || { echo "$$0 $$1 failed"; exit 1; }'
 	grep -h -e '^[a-z_]* [a-z_]*:' $(BUILD)/crossings/*.log | sort > $(BUILD)/crossings/summary.txt
 	cat $(BUILD)/crossings/summary.txt
 

@@ -112,7 +112,8 @@ centre (4.5 um)  vbp, vbpc, vbn, vbnc, vcmi, vcmo, vrh, vrl, ph1, ph2, pd, ph1d_
 4. Verification
 ===============
 
-``signoff run`` on the integrator configuration gives no violation in the
+``signoff run`` on the integrator configuration, in the clean-clone CI run
+of commit f2e941c on 2026-12-21, gives no violation in the
 kit's KLayout deck and an LVS match of 248 devices and 24 ports. LVS compares
 the layout with copies of the block schematics that ``make layout`` writes
 without the estimated wire loads, because the kit's cparasitic is an ideal
@@ -145,7 +146,7 @@ plates, C1 reads 403 fF and C2 812 fF on each side, a ratio of 0.496.
 
 The settling row of the integrator configuration was run on the extracted
 integrator, with the bias, clock generator and comparator from their
-schematics. The settling times are listed in the following table. The limit
+schematics, in the same CI run. The settling times are listed in the following table. The limit
 is 40 ns.
 
 ======  ================  ================
@@ -156,7 +157,8 @@ slow    35.7              25.5
 fast    20.7              24.5
 ======  ================  ================
 
-At slow and 1.08 V the schematic settles in 30.2 ns. The extracted step
+At slow and 1.08 V the schematic settles in 30.2 ns (signoff sim,
+2026-12-21). The extracted step
 overshoots by 5.4 mV at 20 ns and enters the band at 35.7 ns, and no slow
 tail follows.
 
@@ -187,8 +189,8 @@ The layout before this one read 62.3 ns at slow and 1.08 V. The step came
 within 0.25 mV in 40 ns, and the rest decayed with a time constant of about
 40 ns. Its output common mode sat 33 mV below vcmo, and it dipped another
 10 mV after the step and recovered over 150 ns. Hand runs of that extracted
-deck, each with some couplings moved to vssa or made mirror-symmetric, gave
-the figures listed in the following table.
+deck on 2026-12-21, each with some couplings moved to vssa or made
+mirror-symmetric, gave the figures listed in the following table.
 
 ==================================================  =============
 Couplings changed                                   Settling (ns)
