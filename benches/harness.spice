@@ -42,7 +42,8 @@ rstart start_src start 100
 * Macro
 * ------------------------------------------------------------------------------
 
-.include cells/integrator.spice
+* The level below; signoff supplies the cells that it instantiates, the
+* integrator extracted.
 .include cells/assira.spice
 
 xdut vdda 0 vinp vinn vrh vrl vresp vresn clk pd

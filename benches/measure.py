@@ -653,8 +653,9 @@ def comp_offset(values, run_dir):
     }
 
 
+# conv is a command bench: benches/conv.py gathers its sequences and calls
+# conv() itself.
 BENCHES = {
-    "conv": conv,
     "wake": wake,
     "integ_settle": integ_settle,
     "bias_start": bias_start,

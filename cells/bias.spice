@@ -82,9 +82,8 @@ XMN7   follow   follow   cmref    vssa   sg13_lv_nmos w=2u    l=0.5u  ng=1  $ fo
 XR3    cmref    vssa     vssa            rhigh w=0.5u l=16u b=4             $ 0.3 V at tt
 
 XMP11  drain    pd       vdda     vdda   sg13_lv_pmos w=4u    l=0.13u ng=1  $ cuts follower leakage in power-down
-XMN8   drain    follow   vcmi     vssa   sg13_lv_nmos w=5u    l=0.5u  ng=1  $ replica density at 2.5 uA
-XMN9   vcmi     vbn      stack9   vssa   sg13_lv_nmos w=4u    l=1u    ng=1  $ two unit sinks in series, 2.5 uA follower sink
-XMN9B  stack9   vbn      vssa     vssa   sg13_lv_nmos w=4u    l=1u    ng=1  $ as XMN9
+XMN8   drain    follow   vcmi     vssa   sg13_lv_nmos w=10u   l=0.5u  ng=1  $ replica density at 5 uA
+XMN9   vcmi     vbn      vssa     vssa   sg13_lv_nmos w=4u    l=1u    ng=1  $ one unit sink, 5 uA pulls the release kick off the 1 pF
 XCI    vcmi     vssa     cap_cmim w=26u l=26u                               $ 1 pF
 
 * ----------------------------------------------------------------------------

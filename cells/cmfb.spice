@@ -24,18 +24,18 @@ XMI2N ph2b ph2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as XMI1N
 XMI2P ph2b ph2 vdda vdda sg13_lv_pmos w=1u   l=0.13u ng=1  $ as XMI1P
 
 * sense caps, bottom plate on the output
-XCSP  vcmfb outp cap_cmim w=5.8u l=5.8u                    $ 50 fF
-XCSN  vcmfb outn cap_cmim w=5.8u l=5.8u                    $ as XCSP
+XCSP  vcmfb outp cap_cmim w=4.85u l=4.85u                  $ 35 fF, under half the refresh pair for a fast wake
+XCSN  vcmfb outn cap_cmim w=4.85u l=4.85u                  $ as XCSP
 XCPSP outp  vssa cparasitic c=5f                           $ estimated bottom plate and route
 XCPSN outn  vssa cparasitic c=5f                           $ as XCPSP
 
 * refresh caps, one pair per phase
 * Bottom plates face vbn and vcmfb, which sit within a few millivolts of each
 * other, so their parasitic carries almost no charge between phases.
-XCR1P r1pa r1pb cap_cmim w=5.8u l=5.8u                     $ 50 fF, refreshed in ph1
-XCR1N r1na r1nb cap_cmim w=5.8u l=5.8u                     $ as XCR1P
-XCR2P r2pa r2pb cap_cmim w=5.8u l=5.8u                     $ 50 fF, refreshed in ph2
-XCR2N r2na r2nb cap_cmim w=5.8u l=5.8u                     $ as XCR2P
+XCR1P r1pa r1pb cap_cmim w=7.1u l=7.1u                     $ 75 fF, refreshed in ph1; more slows the output's settling
+XCR1N r1na r1nb cap_cmim w=7.1u l=7.1u                     $ as XCR1P
+XCR2P r2pa r2pb cap_cmim w=7.1u l=7.1u                     $ 75 fF, refreshed in ph2
+XCR2N r2na r2nb cap_cmim w=7.1u l=7.1u                     $ as XCR2P
 XCP1P r1pb vssa cparasitic c=5f                            $ estimated bottom plate and route
 XCP1N r1nb vssa cparasitic c=5f                            $ as XCP1P
 XCP2P r2pb vssa cparasitic c=5f                            $ as XCP1P

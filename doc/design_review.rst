@@ -168,14 +168,18 @@ will carry it. No limit of the specification was eased.
      - medium
      - The divider is rppd at about 55 kohm a side. The 0.2 pF divider
        capacitor on the CMFB control node is removed, which speeds the CMFB's
-       charge transfer and leaves its phase margin within 2 degrees.
+       charge transfer and leaves its phase margin within 2 degrees. With
+       these alone the row read 862 ns at the slow corner on the extracted
+       integrator: VCMI, pushed up through C2 as the outputs start, and the
+       output common mode were still 7.4 and 6.4 mV out at 762 ns. The VCMI
+       follower's sink is now 5 uA (one unit) with a follower twice as wide,
+       and the CMFB has 35 fF sense and 75 fF refresh capacitors instead of
+       50 and 50 fF, drawn in the integrator's layout.
      - wake prints cm_settle_ns, the time after release at which VCMO, VCMI
        and the output common mode stay within 5 mV (own row
        common_mode_wake, at most 800 ns at every corner), and
-       first_error_lsb (row wake). With the extracted integrator the row
-       reads 762, 862 and 662 ns at tt, slow and fast, and misses at slow by
-       one clock cycle (pending, with its attempts); wake reads 0, 1 and
-       0 LSB.
+       first_error_lsb (row wake). Figures with the extracted integrator are
+       in the README's table.
    * - R19
      - The comparator's SR latch kept whatever state the supply ramp left
        through power-down, because the strobe is low and both set inputs are

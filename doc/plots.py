@@ -23,10 +23,16 @@ import measure  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
-def find(run_root, bench, corner, name):
+def find(run_root, bench, corner, name, inside=None):
+    """The file name of bench at corner, in the run folder's own sub-folder
+    inside where the bench keeps one for each of its ngspice runs."""
     for folder, _, files in os.walk(run_root):
         parts = folder.split(os.sep)
-        if name in files and bench in parts and any(p.startswith(corner) for p in parts[-1:]):
+        if inside is not None:
+            if parts[-1] != inside:
+                continue
+            parts = parts[:-1]
+        if name in files and bench in parts and parts[-1].startswith(corner):
             return os.path.join(folder, name)
     raise SystemExit(f"plots.py: no {name} of {bench} at {corner} under {run_root}")
 
@@ -43,10 +49,19 @@ def line_plot(name, xs, ys, xlabel, ylabel, title):
 
 
 def residue_plot(run_root):
-    times, levels = measure.read_waveform(find(run_root, "conv", "tt", "residue.txt"))
-    line_plot("residue_tt.png", [t * 1e6 for t in times], [v * 1e3 for v in levels],
-              "time (us)", "VRESP - VRESN (mV)",
-              "Integrator output over the five conv inputs (conv, tt, extracted integrator)")
+    figure, axes = plt.subplots(figsize=(7, 2.6), dpi=100)
+    for index, label in ((1, "inputs 1 to 3"), (2, "inputs 4 and 5")):
+        path = find(run_root, "conv", "tt", "residue.txt", inside=f"sequence_{index}")
+        times, levels = measure.read_waveform(path)
+        axes.plot([t * 1e6 for t in times], [v * 1e3 for v in levels], linewidth=0.7, label=label)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VRESP - VRESN (mV)")
+    axes.set_title("Integrator output over the five conv inputs, two sequences "
+                   "(conv, tt, extracted integrator)", fontsize=9)
+    axes.legend(fontsize=7, loc="upper right")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "residue_tt.png"))
 
 
 def settling_plot(run_root):

@@ -895,9 +895,9 @@ proc gate_pair {name a b on onb} {
 }
 
 set cmfb_rows [list \
-    [list [list [list c xcsp 5.8 vcmfb outp] [list c xcr1p 5.8 r1pa r1pb] [list c xcr2p 5.8 r2pa r2pb]] \
+    [list [list [list c xcsp 4.85 vcmfb outp] [list c xcr1p 7.1 r1pa r1pb] [list c xcr2p 7.1 r2pa r2pb]] \
           {} \
-          [list [list c xcsn 5.8 vcmfb outn] [list c xcr1n 5.8 r1na r1nb] [list c xcr2n 5.8 r2na r2nb]]] \
+          [list [list c xcsn 4.85 vcmfb outn] [list c xcr1n 7.1 r1na r1nb] [list c xcr2n 7.1 r2na r2nb]]] \
     [list [concat [gate_pair xs1 r1pa vcmo ph1 ph1b] [gate_pair xs2 r1pb vbn ph1 ph1b] \
                   [gate_pair xs5 r1pa outp ph2 ph2b] [gate_pair xs6 r1pb vcmfb ph2 ph2b]] \
           [list [nmos xmi1n 0.5 0.13 1 ph1b ph1 vssa] [pmos xmi1p 1 0.13 1 ph1b ph1 vdda] \

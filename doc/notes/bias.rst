@@ -181,11 +181,20 @@ no mismatch run has been made since. The first cut showed a sigma of 21 mV
 on vbpc and vbnc, which is comparable to the PMOS source margin of 15 to
 35 mV.
 
-The vcmi follower has a strong pull-up and only its 2.5 uA sink for
-pull-down. In a hand run of the integ_settle deck at the slow corner the C1
-top plates sat at 0.36 V during the sampling phase of the step cycle, against
-a settled vcmi of 0.24 V. After pd falls vcmi reaches 0.5 V while the OTA
-outputs start, and it is back within 2 mV after about 0.9 us at the slow corner.
+The vcmi follower has a strong pull-up and only its sink for pull-down. In a
+hand run of the integ_settle deck at the slow corner the C1 top plates sat at
+0.36 V during the sampling phase of the step cycle, against a settled vcmi of
+0.24 V. After pd falls the OTA outputs start through C2 and push vcmi up by
+0.24 V at the slow corner. With a 2.5 uA sink (two unit sinks in series)
+vcmi was still 7.4 mV high at the cycle end 762 ns after release, and the
+common_mode_wake row missed there (wake at the slow corner, CI run of commit
+f2e941c). The sink is now one unit at 5 uA and the follower twice as wide, at
+the replica's density. In a hand run of the wake deck at the slow corner on
+the extracted integrator (a signoff sim copy, 2026-12-21) vcmi was within
+1 mV 562 ns after release, and its settled level rose from 0.237 to 0.250 V,
+closer to the replica's, because the stronger follower gives way less to the
+charge that the summing nodes draw in every reset. A 10 uA sink settled by
+462 ns but put vcmi at 0.266 V. The sink adds 2.5 uA, 3 uW at 1.2 V.
 
 At the slow transistors and -40 C with the high supply (ss, 1.32 V) the start
 node does not fall below 0.39 V after start-up, because the 0.14 uA pull-up

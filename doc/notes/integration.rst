@@ -206,3 +206,27 @@ so the benches simulate Magic's netlist as it is.
 The power bench averages the first frame instead of the second, which
 shortens it from 7.9 to 4.5 us. On the schematic at tt the two frames gave
 250.89 and 250.91 uW (signoff sim, 2026-12-21).
+
+The conv bench converts its five inputs as two back-to-back sequences of
+benches/conv.spice, -0.39 V, -0.2 V and +10 uV, then +0.2 V and +0.39 V, each
+in its own ngspice process with one thread, started side by side by
+benches/conv.py (a command bench). Each sequence starts from power-down
+release as the single deck did, so the first frame of the second sequence
+is now a first conversion after release rather than the fourth of a row.
+The whole-circuit time of the bench is that of three frames (14.7 us) instead
+of five (21.5 us), at the cost of one more release and power-down tail
+(11.3 us more in all). At tt, with the circuit of commit a308c5e, the two
+sequences gave the same codes as the single deck of the CI run of commit
+f2e941c (11, 255, 510, 767 and 1011, raw and corrected) and the same
+summing-node figures, and took 13.8 and 10.0 minutes of wall time beside
+eight other runs (signoff sim, 2026-12-21).
+
+signoff starts the benches of a configuration in the order of the
+specification's rows, as many at once as it is given cores. The whole-circuit
+benches come after the block benches and the 30 comparator samples, so the
+block benches must be short for them to start early: ota_dc holds its
+internal step to 2 ns instead of its 0.2 ns print step, which took 58 s
+instead of 85 s at tt and 1.08 V and moved gain_min_db by 0.002 dB (hand
+runs of a copy of the bench's folder from the clean-clone CI run of commit
+ac54664, 2026-12-21). `make signoff` gives the drawn core's configuration
+two cores and the crossings' one, beside the converter's eight.

@@ -47,10 +47,13 @@ the same 5 uA branch, so the clamp level tracks the booster outputs and the
 followers draw under 30 nA in normal operation.
 
 The CMFB is a switched-capacitor circuit with no static current. Sense
-capacitors of 50 fF connect each output to vcmfb. Four refresh capacitors of
-50 fF are charged to vcmo - vbn in one phase and placed across the sense
+capacitors of 35 fF connect each output to vcmfb. Four refresh capacitors of
+75 fF are charged to vcmo - vbn in one phase and placed across the sense
 capacitors in the other, one pair in ph1 and one pair in ph2, so the refresh
-runs in every phase. All switches are transmission gates, and the phase
+runs in every phase. The refresh pair is more than twice the sense pair, so
+that each transfer removes most of the output common-mode error after
+power-down release; larger refresh capacitors load the outputs and slow the
+integrator's settling (section 6). All switches are transmission gates, and the phase
 complements are made inside the cell. With pd high an NMOS clamps vcmfb to
 vssa, which turns the sinks off.
 
@@ -341,6 +344,22 @@ the slow corner, and the settling rose by 1.5 ns.
 Without the output compensation caps the phase-1 margin was 66.9 deg at the
 slow corner (65.8 deg with the layout loads) and the settling 1.2 ns shorter
 than with 75 fF. 38 fF is kept as a compromise.
+
+With 50 fF sense and 50 fF refresh capacitors, the output common mode of the
+drawn integrator stayed 6.4 mV from its final value at the cycle end 762 ns
+after release at the slow corner, and the common_mode_wake row read 862 ns
+against 800 ns, while VCMO was within 2 mV and VCMI within 1 mV. Hand runs of
+the wake deck at the slow corner on the extracted netlist, with the
+capacitors changed in place, gave the following output common-mode errors at
+that cycle end, and hand runs of integ_settle at the slow corner and 1.08 V
+the settling: 50 and 75 fF (sense and refresh) 4.4 mV and 37.6 ns, 50 and
+100 fF 3.7 mV and 39.1 ns, 35 and 50 fF 5.1 mV, 35 and 65 fF 4.1 mV and
+36.2 ns, 35 and 75 fF 3.7 mV and 37.0 ns, against 35.7 ns before (signoff
+sim copies, 2026-12-21, all with the 5 uA VCMI sink of the bias note). 35
+and 75 fF were drawn: the redrawn integrator settles in 37.1 ns there after
+extraction (signoff sim of integ_settle, slow corner), and the common-mode
+phase margin at the slow corner fell from 68.2 to 62.8 deg (signoff sim of
+ota_loop).
 
 A start window that tied vcmfb to vbn for about 300 ns after pd fell made
 the wake-up worse. The outputs fell to 0.18 V during the window and the
