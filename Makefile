@@ -43,13 +43,14 @@ test: cosim layout
 
 # The three configurations run side by side, each logging to build/; the
 # drawn core and the crossings print first, the converter's verdict last.
-# The two short configurations take two cores and one, so that the
-# converter's, whose whole-circuit benches are the longest, has the most.
+# The two short configurations run at the lowest priority and take the cores
+# that the converter's leaves, so that its whole-circuit benches, the longest,
+# start as early as they can.
 signoff: cosim layout
 	mkdir -p $(BUILD)
 	status=0; \
-	signoff run signoff/integrator.toml -j 2 > $(BUILD)/signoff_integrator.log 2>&1 & integrator=$$!; \
-	signoff run signoff/crossings.toml -j 1 > $(BUILD)/signoff_crossings.log 2>&1 & crossings=$$!; \
+	nice -n 19 signoff run signoff/integrator.toml > $(BUILD)/signoff_integrator.log 2>&1 & integrator=$$!; \
+	nice -n 19 signoff run signoff/crossings.toml > $(BUILD)/signoff_crossings.log 2>&1 & crossings=$$!; \
 	signoff run $(CONFIG) > $(BUILD)/signoff_assira.log 2>&1 || status=1; \
 	wait $$integrator || status=1; \
 	wait $$crossings || status=1; \

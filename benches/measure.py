@@ -653,10 +653,9 @@ def comp_offset(values, run_dir):
     }
 
 
-# conv is a command bench: benches/conv.py gathers its sequences and calls
-# conv() itself.
+# conv and wake are command benches: benches/conv.py and benches/wake.py
+# gather their runs and call conv() and wake() themselves.
 BENCHES = {
-    "wake": wake,
     "integ_settle": integ_settle,
     "bias_start": bias_start,
     "pd": pd,

@@ -1,7 +1,13 @@
-wake: first conversion after power-down release against a settled one
+wake: first conversion after a power-down release
 * ==============================================================================
-* wake.spice    first conversion after power-down release
+* wake.spice    conversions after one power-down release
 * ==============================================================================
+
+* benches/wake.py runs this deck once for each release, the releases side by
+* side, and puts the corner's header, the cells and the line
+*     .param trel=... tdown=... codes=N
+* ahead of it: PD falls at trel and rises again at tdown, after the hold
+* cycle of the last frame, and the first N codes are read.
 
 * Half the CPU of reltol=1e-4; the residue moved by 0.16 mV (0.01 LSB) in a
 * three-microsecond comparison at tt.
@@ -13,41 +19,40 @@ wake: first conversion after power-down release against a settled one
 * Stimulus
 * ------------------------------------------------------------------------------
 
-* START waits from the beginning. Release A falls 37 ns after a clock edge and
-* is followed by two frames; the second is the settled reference, and the third
-* is cut short by power-down. Release B falls 0.5 ns before the edge that the
-* synchroniser samples, which gives the earliest start that READY allows.
-.param tpda=137n tpdb=8899.5n
-vpd pd_src 0 pwl(0 {vddd} {tpda} {vddd} {tpda+0.5n} 0 7810n 0 7810.5n {vddd}
-+ {tpdb} {vddd} {tpdb+0.5n} 0 13110n 0 13110.5n {vddd})
+* START waits from the beginning, so a frame starts as soon as READY allows and
+* the frames follow back to back until power-down. The last corrected code
+* comes 24 cycles after its SAR_VALID, within 3.49 us of power-down.
+.csparam tend = {tdown + 3490n}
+.csparam ncodes = {codes}
+vpd pd_src 0 pwl(0 {vddd} {trel} {vddd} {trel+0.5n} 0 {tdown} 0 {tdown+0.5n} {vddd})
 vstart start_src 0 {vddd}
 vinp vinp_src 0 {vcm+0.125}
 vinn vinn_src 0 {vcm-0.125}
-vta ta 0 {tpda}
-vtb tb 0 {tpdb}
+vtr tr 0 {trel}
 
 .control
-save v(code) v(code_valid) v(busy) v(vhalf) v(ta) v(tb)
+save v(code) v(code_valid) v(busy) v(vhalf) v(tr)
 + v(xdut.vcmo) v(xdut.vcmi) v(vresp) v(vresn)
-tran 2n 16.3u uic
+tran 2n $&tend uic
 set wr_singlescale
 wrdata cm.txt v(xdut.vcmo) v(xdut.vcmi) v(vresp) v(vresn)
 
-meas tran first_a find v(code) when v(code_valid)=v(vhalf) fall=1
-meas tran settled find v(code) when v(code_valid)=v(vhalf) fall=2
-meas tran first_b find v(code) when v(code_valid)=v(vhalf) fall=3
-meas tran busy_a when v(busy)=v(vhalf) rise=1
-meas tran busy_b when v(busy)=v(vhalf) rise=2
-let start_a = (busy_a - v(ta)[0])*1e9
-let start_b = (busy_b - v(tb)[0])*1e9
+meas tran busy_rise when v(busy)=v(vhalf) rise=1
+let start = (busy_rise - v(tr)[0])*1e9
+let release = v(tr)[0]
+echo "start_ns = $&start"
+echo "release_s = $&release"
+echo "busy_s = $&busy_rise"
 
-echo "code_first_a = $&first_a"
-echo "code_first_b = $&first_b"
-echo "code_settled = $&settled"
-echo "start_a_ns = $&start_a"
-echo "start_b_ns = $&start_b"
-let release_a = v(ta)[0]
-echo "release_a_s = $&release_a"
-echo "busy_a_s = $&busy_a"
+* Each code is cleared first, so a measure that finds nothing cannot repeat
+* the code before it.
+let k = 1
+while k <= ncodes
+  let code_k = 0
+  unlet code_k
+  meas tran code_k find v(code) when v(code_valid)=v(vhalf) fall=$&k
+  echo "code_$&k = $&code_k"
+  let k = k + 1
+end
 .endc
 .end

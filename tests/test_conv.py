@@ -11,8 +11,9 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import conv  # noqa: E402
 import measure  # noqa: E402
+import runs  # noqa: E402
 
-END = "Note: Simulation executed from .control section\n"
+END = "Note: " + runs.FINISHED + "\n"
 
 
 def sequence_log(inputs, codes, raws, first=True):
@@ -53,40 +54,23 @@ def test_gather_fails_on_a_missing_or_garbled_code():
 
 
 def test_gather_fails_on_a_missing_sequence_or_span():
-    with pytest.raises(conv.BenchError):
+    with pytest.raises(runs.BenchError):
         conv.gather([FIRST])
-    with pytest.raises(conv.BenchError):
+    with pytest.raises(runs.BenchError):
         conv.gather([FIRST, SECOND.replace("span_v = 0.4", "span_v = 0.2")])
 
 
-def test_a_clean_log_passes_and_a_stopped_one_fails():
-    assert conv.check_log("sequence_1", FIRST) == []
-    stopped = FIRST.replace(END, "doAnalyses: TRAN:  Timestep too small; time = 5.1e-06\n" + END)
-    assert conv.check_log("sequence_1", stopped)
-    failed = FIRST + " meas tran code_k find v(code) when v(code_valid)=v(vhalf) fall=3 failed!\n"
-    assert conv.check_log("sequence_1", failed)
-    assert conv.check_log("sequence_1", FIRST.replace(END, ""))
+def test_sequence_params_repeat_the_last_input():
+    assert conv.sequence_params((0.2, 0.39)) == {"vi1": 0.2, "vi2": 0.39, "vi3": 0.39, "frames": 2}
+    assert conv.sequence_params((-0.39, -0.2, 1e-05))["frames"] == 3
 
 
-def test_sequence_deck_sets_inputs_and_reads_the_harness(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    folder = tmp_path / "sequence_2"
-    folder.mkdir()
-    text = conv.sequence_deck(os.path.abspath(ROOT), str(folder), (0.2, 0.39))
-    lines = text.split("\n")
-    assert lines[1] == '.include "/run/header.spice"'
-    assert lines[2] == '.include "/run/cells.spice"'
-    assert lines[3] == ".param vi1=0.2 vi2=0.39 vi3=0.39 frames=2"
-    assert ".include benches/harness.spice" not in text
-    assert "bquant quant" in text
-    assert "$ROOT" not in text
-    assert [line for line in lines if line.strip() == ".end"] == [".end"]
-
-
-def test_sequence_deck_takes_one_to_three_inputs(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+def test_sequence_params_take_one_to_three_inputs():
     for inputs in ((), (0.1, 0.2, 0.3, 0.4)):
-        with pytest.raises(conv.BenchError):
-            conv.sequence_deck(os.path.abspath(ROOT), str(tmp_path), inputs)
+        with pytest.raises(runs.BenchError):
+            conv.sequence_params(inputs)
+
+
+def test_plan_names_a_folder_for_each_sequence():
+    assert [name for name, _, _ in conv.plan()] == ["sequence_1", "sequence_2"]
+    assert [params["frames"] for _, _, params in conv.plan()] == [3, 2]

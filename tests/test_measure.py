@@ -244,15 +244,21 @@ def test_command_prints_nothing_and_fails_without_a_log(tmp_path):
 
 
 def test_command_prints_figures(tmp_path):
-    write_common_mode(tmp_path, steady(0.54), steady(0.3), steady(0.55))
-    (tmp_path / "run.log").write_text(
-        "code_first_a = 601\ncode_first_b = 598\ncode_settled = 600\nstart_a_ns = 863\nstart_b_ns = 800.5\n"
-        "release_a_s = 1.37e-07\nbusy_a_s = 1e-06\n")
-    result = subprocess.run([sys.executable, MEASURE, "wake"], capture_output=True, text=True,
+    (tmp_path / "run.log").write_text("")
+    sleep_run(tmp_path)
+    result = subprocess.run([sys.executable, MEASURE, "pd"], capture_output=True, text=True,
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode == 0
-    assert "first_error_lsb = 2" in result.stdout
-    assert "start_ns = 863" in result.stdout
+    assert result.stdout == "vdda_ua = 0.598\n"
+
+
+def test_command_refuses_the_command_benches(tmp_path):
+    (tmp_path / "run.log").write_text("")
+    for bench in ("conv", "wake"):
+        result = subprocess.run([sys.executable, MEASURE, bench], capture_output=True, text=True,
+                                env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+        assert result.returncode == 2
+        assert result.stdout == ""
 
 
 def test_settling_interpolates_between_coarse_samples():

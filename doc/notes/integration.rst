@@ -207,26 +207,42 @@ The power bench averages the first frame instead of the second, which
 shortens it from 7.9 to 4.5 us. On the schematic at tt the two frames gave
 250.89 and 250.91 uW (signoff sim, 2026-12-21).
 
-The conv bench converts its five inputs as two back-to-back sequences of
-benches/conv.spice, -0.39 V, -0.2 V and +10 uV, then +0.2 V and +0.39 V, each
-in its own ngspice process with one thread, started side by side by
-benches/conv.py (a command bench). Each sequence starts from power-down
-release as the single deck did, so the first frame of the second sequence
-is now a first conversion after release rather than the fourth of a row.
-The whole-circuit time of the bench is that of three frames (14.7 us) instead
-of five (21.5 us), at the cost of one more release and power-down tail
-(11.3 us more in all). At tt, with the circuit of commit a308c5e, the two
-sequences gave the same codes as the single deck of the CI run of commit
-f2e941c (11, 255, 510, 767 and 1011, raw and corrected) and the same
-summing-node figures, and took 13.8 and 10.0 minutes of wall time beside
-eight other runs (signoff sim, 2026-12-21).
+The conv and wake benches are command benches (benches/conv.py and
+benches/wake.py). Each writes one deck for each of its runs and starts them
+side by side, one ngspice process with one thread each (benches/runs.py), so
+that the whole-circuit time of the bench is that of its longest run:
+
+- conv converts its five inputs as two back-to-back sequences of
+  benches/conv.spice, -0.39 V, -0.2 V and +10 uV, then +0.2 V and +0.39 V.
+  Each sequence starts from power-down release as the single deck did, so
+  the first frame of the second sequence is now a first conversion after
+  release rather than the fourth of a row. Its longest run simulates
+  14.7 us instead of 21.5 us, at the cost of one more release and
+  power-down tail (11.3 us more in all). At tt, with the circuit of commit
+  a308c5e, the two sequences gave the same codes as the single deck of the
+  CI run of commit f2e941c (11, 255, 510, 767 and 1011, raw and corrected)
+  and the same summing-node figures, in 13.8 and 10.0 minutes of wall time
+  beside eight other runs (signoff sim, 2026-12-21).
+- wake runs its two releases of benches/wake.spice separately, each from
+  power-up with PD high: release A, 37 ns after a clock edge, with its first
+  frame and the settled one after it (11.3 us), and release B, 0.5 ns before
+  the edge that the synchroniser samples, with its first frame (8.7 us).
+  Release B used to follow release A's frames after 1.09 us of power-down in
+  one 16.3 us deck; it now wakes from power-up, as release A does, so the
+  case of a short power-down after a conversion is no longer run.
 
 signoff starts the benches of a configuration in the order of the
-specification's rows, as many at once as it is given cores. The whole-circuit
+specification's rows, as many at once as it has cores. The whole-circuit
 benches come after the block benches and the 30 comparator samples, so the
 block benches must be short for them to start early: ota_dc holds its
 internal step to 2 ns instead of its 0.2 ns print step, which took 58 s
 instead of 85 s at tt and 1.08 V and moved gain_min_db by 0.002 dB (hand
 runs of a copy of the bench's folder from the clean-clone CI run of commit
-ac54664, 2026-12-21). `make signoff` gives the drawn core's configuration
-two cores and the crossings' one, beside the converter's eight.
+ac54664, 2026-12-21). `make signoff` runs the drawn core's and the crossings'
+configurations at the lowest priority, so that they take the cores that the
+converter's leaves. In the clean-clone CI run of commit 88514d1, with conv
+already split but wake in one deck and the two short configurations on two
+cores and one beside the converter's eight, the whole-circuit benches started
+8 minutes in and the run took 30.1 minutes. Of integ_settle's 130 s at tt,
+106 s go to the 1.4 us before the step (hand runs of a copy of that run's
+folder, 2026-12-21); the bench keeps its lead-in.

@@ -72,7 +72,7 @@ script.
 ============
 
 The rows from the bottom of the cell are listed in the following table. The
-cell is 141.3 um wide and 384.15 um high (54,280 um2). The rows span -57.9 to
+cell is 141.3 um wide and 385.45 um high (54,464 um2). The rows span -57.9 to
 57.9 um, and the 67 trunks lie outside them or near the centre line.
 
 =====  ================  ==========================================================
@@ -85,13 +85,13 @@ Rows   Devices (um)      Contents
                          diodes, tail
 9      167.0 to 185.5    PMOS sources and cascodes, input quad (upper half)
 10     194.7 to 213.2    output MIM capacitors, booster reference
-11     221.4 to 231.0    CMFB sense and refresh capacitors
-12-13  236.7 to 260.4    CMFB transmission gates, phase inverters, PD clamp
-14     270.6 to 273.3    power-down clamps
-15     282.0 to 287.0    top-plate, reset and DAC switches
-16     297.7 to 308.5    bottom-short and output-short switches with bootstraps
-17     324.2 to 335.1    input sampling switches with their bootstraps
-18-20  345.8 to 374.6    phase gating and DAC gates
+11     221.4 to 232.3    CMFB sense and refresh capacitors
+12-13  238.0 to 261.7    CMFB transmission gates, phase inverters, PD clamp
+14     271.9 to 274.6    power-down clamps
+15     283.3 to 288.3    top-plate, reset and DAC switches
+16     299.0 to 309.8    bottom-short and output-short switches with bootstraps
+17     325.5 to 336.4    input sampling switches with their bootstraps
+18-20  347.1 to 375.9    phase gating and DAC gates
 =====  ================  ==========================================================
 
 3. Ports
