@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# conv.py    the five function conversions, two sequences side by side
+# conv.py    the five function conversions, three sequences side by side
 # ==============================================================================
 """The conv bench: five DC inputs converted on the whole circuit.
 
-The five inputs are converted as two back-to-back sequences, each a run of
-benches/conv.spice, started side by side by runs.run_side_by_side, so that the
-whole-circuit time is that of three frames, not five. The codes and inputs are
-gathered under the input's number in the specification's order, and the
-figures come from measure.conv. Any failed run, or a value left out, prints
+The five inputs are converted in three sequences, each a run of
+benches/conv.spice with its inputs back to back, started side by side by
+runs.run_side_by_side, so that the whole-circuit time is that of two frames,
+not five. The codes and inputs are gathered under the input's number in the
+specification's order, and the figures come from measure.conv. Any failed run, or a value left out, prints
 why and exits non-zero, with no figure.
 """
 
@@ -22,9 +22,10 @@ import runs  # noqa: E402
 DECK = os.path.join("benches", "conv.spice")
 
 # The function inputs in volts, in the order of the specification, split into
-# back-to-back sequences. The first sequence also gives the summing nodes at
-# the start of its first frame's cycle 1.
-SEQUENCES = ((-0.39, -0.2, 10e-6), (0.2, 0.39))
+# back-to-back sequences of at most two, so that no run is longer than wake's
+# release A. The first sequence also gives the summing nodes at the start of
+# its first frame's cycle 1.
+SEQUENCES = ((-0.39,), (-0.2, 10e-6), (0.2, 0.39))
 FRAMES_MAX = 3
 
 
@@ -53,10 +54,13 @@ def gather(logs):
                 values[name] = measure.need(own, name)
         elif abs(measure.need(own, "span_v") - values["span_v"]) > 1e-9:
             raise runs.BenchError("the sequences ran with different reference spans")
-        for k in range(1, len(inputs) + 1):
+        for k, planned in enumerate(inputs, 1):
             number += 1
             for name in ("vin", "code", "raw"):
                 values[f"{name}_{number}"] = measure.need(own, f"{name}_{k}")
+            if abs(values[f"vin_{number}"] - planned) > 1e-9:
+                raise runs.BenchError(f"sequence {index + 1} converted {values[f'vin_{number}']} V "
+                                      f"where {planned} V was planned")
     return values
 
 

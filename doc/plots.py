@@ -50,13 +50,13 @@ def line_plot(name, xs, ys, xlabel, ylabel, title):
 
 def residue_plot(run_root):
     figure, axes = plt.subplots(figsize=(7, 2.6), dpi=100)
-    for index, label in ((1, "inputs 1 to 3"), (2, "inputs 4 and 5")):
+    for index, label in ((1, "input 1"), (2, "inputs 2 and 3"), (3, "inputs 4 and 5")):
         path = find(run_root, "conv", "tt", "residue.txt", inside=f"sequence_{index}")
         times, levels = measure.read_waveform(path)
         axes.plot([t * 1e6 for t in times], [v * 1e3 for v in levels], linewidth=0.7, label=label)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VRESP - VRESN (mV)")
-    axes.set_title("Integrator output over the five conv inputs, two sequences "
+    axes.set_title("Integrator output over the five conv inputs, three sequences "
                    "(conv, tt, extracted integrator)", fontsize=9)
     axes.legend(fontsize=7, loc="upper right")
     axes.grid(True, linewidth=0.3)

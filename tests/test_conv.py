@@ -26,12 +26,13 @@ def sequence_log(inputs, codes, raws, first=True):
     return "\n".join(lines) + "\n" + END
 
 
-FIRST = sequence_log([-0.39, -0.2, 1e-05], [11, 255, 510], [11, 255, 510])
-SECOND = sequence_log([0.2, 0.39, 0.39], [767, 1011], [769, 1011], first=False)
+FIRST = sequence_log([-0.39, -0.39, -0.39], [11], [11])
+SECOND = sequence_log([-0.2, 1e-05, 1e-05], [255, 510], [255, 510], first=False)
+THIRD = sequence_log([0.2, 0.39, 0.39], [767, 1011], [769, 1011], first=False)
 
 
 def test_gather_numbers_the_inputs_in_order():
-    values = conv.gather([FIRST, SECOND])
+    values = conv.gather([FIRST, SECOND, THIRD])
     assert [values[f"vin_{k}"] for k in range(1, 6)] == [-0.39, -0.2, 1e-05, 0.2, 0.39]
     assert [values[f"code_{k}"] for k in range(1, 6)] == [11, 255, 510, 767, 1011]
     assert [values[f"raw_{k}"] for k in range(1, 6)] == [11, 255, 510, 769, 1011]
@@ -43,21 +44,23 @@ def test_gather_numbers_the_inputs_in_order():
 
 def test_gather_fails_with_the_sequences_swapped():
     with pytest.raises(measure.MeasureError):
-        conv.gather([SECOND, FIRST])
+        conv.gather([SECOND, FIRST, THIRD])
+    with pytest.raises(runs.BenchError):
+        conv.gather([FIRST, THIRD, SECOND])
 
 
 def test_gather_fails_on_a_missing_or_garbled_code():
     with pytest.raises(measure.MeasureError):
-        conv.gather([FIRST.replace("code_2 = 255\n", ""), SECOND])
+        conv.gather([FIRST, SECOND.replace("code_1 = 255\n", ""), THIRD])
     with pytest.raises(measure.MeasureError):
-        conv.gather([FIRST, SECOND.replace("code_2 = 1011", "code_2 = nan")])
+        conv.gather([FIRST, SECOND, THIRD.replace("code_2 = 1011", "code_2 = nan")])
 
 
 def test_gather_fails_on_a_missing_sequence_or_span():
     with pytest.raises(runs.BenchError):
-        conv.gather([FIRST])
+        conv.gather([FIRST, SECOND])
     with pytest.raises(runs.BenchError):
-        conv.gather([FIRST, SECOND.replace("span_v = 0.4", "span_v = 0.2")])
+        conv.gather([FIRST, SECOND, THIRD.replace("span_v = 0.4", "span_v = 0.2")])
 
 
 def test_sequence_params_repeat_the_last_input():
@@ -72,5 +75,5 @@ def test_sequence_params_take_one_to_three_inputs():
 
 
 def test_plan_names_a_folder_for_each_sequence():
-    assert [name for name, _, _ in conv.plan()] == ["sequence_1", "sequence_2"]
-    assert [params["frames"] for _, _, params in conv.plan()] == [3, 2]
+    assert [name for name, _, _ in conv.plan()] == ["sequence_1", "sequence_2", "sequence_3"]
+    assert [params["frames"] for _, _, params in conv.plan()] == [1, 2, 2]

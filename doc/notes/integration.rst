@@ -212,17 +212,19 @@ benches/wake.py). Each writes one deck for each of its runs and starts them
 side by side, one ngspice process with one thread each (benches/runs.py), so
 that the whole-circuit time of the bench is that of its longest run:
 
-- conv converts its five inputs as two back-to-back sequences of
-  benches/conv.spice, -0.39 V, -0.2 V and +10 uV, then +0.2 V and +0.39 V.
-  Each sequence starts from power-down release as the single deck did, so
-  the first frame of the second sequence is now a first conversion after
-  release rather than the fourth of a row. Its longest run simulates
-  14.7 us instead of 21.5 us, at the cost of one more release and
-  power-down tail (11.3 us more in all). At tt, with the circuit of commit
-  a308c5e, the two sequences gave the same codes as the single deck of the
-  CI run of commit f2e941c (11, 255, 510, 767 and 1011, raw and corrected)
-  and the same summing-node figures, in 13.8 and 10.0 minutes of wall time
-  beside eight other runs (signoff sim, 2026-12-21).
+- conv converts its five inputs in three sequences of benches/conv.spice,
+  -0.39 V alone, then -0.2 V and +10 uV back to back, then +0.2 V and
+  +0.39 V back to back. Each sequence starts from power-down release as the
+  single deck did, so the first frames of the second and third sequences are
+  now first conversions after release rather than the second and fourth of a
+  row. Its longest run simulates 11.3 us instead of 21.5 us, at the cost of
+  two more releases and power-down tails (9.0 us more in all). A first split
+  into two sequences of three and two inputs (commit 88514d1) gave at tt,
+  with the circuit of commit a308c5e, the same codes as the single deck of
+  the CI run of commit f2e941c (11, 255, 510, 767 and 1011, raw and
+  corrected) and the same summing-node figures, in 13.8 and 10.0 minutes of
+  wall time beside eight other runs (signoff sim, 2026-12-21); its
+  three-input run was then the last to end in CI.
 - wake runs its two releases of benches/wake.spice separately, each from
   power-up with PD high: release A, 37 ns after a clock edge, with its first
   frame and the settled one after it (11.3 us), and release B, 0.5 ns before
@@ -240,9 +242,18 @@ instead of 85 s at tt and 1.08 V and moved gain_min_db by 0.002 dB (hand
 runs of a copy of the bench's folder from the clean-clone CI run of commit
 ac54664, 2026-12-21). `make signoff` runs the drawn core's and the crossings'
 configurations at the lowest priority, so that they take the cores that the
-converter's leaves. In the clean-clone CI run of commit 88514d1, with conv
-already split but wake in one deck and the two short configurations on two
-cores and one beside the converter's eight, the whole-circuit benches started
-8 minutes in and the run took 30.1 minutes. Of integ_settle's 130 s at tt,
+converter's leaves. The clean-clone CI runs on the way are listed in the
+following table.
+
+=======  ==================================  ==================  =========
+Commit   Whole-circuit runs                  Short configs       CI (min)
+=======  ==================================  ==================  =========
+ac54664  conv and wake one deck each         8 cores each        37.8
+88514d1  conv 3 + 2 inputs, wake one deck    2 and 1 cores       30.1
+dc63c07  conv 3 + 2 inputs, wake A and B     lowest priority     28.7
+=======  ==================================  ==================  =========
+
+In the last two the whole-circuit benches started 8.0 and 5.4 minutes in, and
+the three-input conv runs ended last. Of integ_settle's 130 s at tt,
 106 s go to the 1.4 us before the step (hand runs of a copy of that run's
 folder, 2026-12-21); the bench keeps its lead-in.
