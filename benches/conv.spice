@@ -15,9 +15,9 @@ conv: DC inputs back to back, raw and corrected codes
 .option method=gear reltol=1e-3
 
 * Trim as a tester would program it, T = round(2^17 C1 / (C2 A)). A is the
-* gain at zero output that ota_dc printed at tt, 72.80 dB at 1.08 V and
-* 74.88 dB at 1.32 V (signoff sim of ota_dc at tt, 2026-12-21), taken as their
-* mean, 73.84 dB or 4924, which gives T = 13.
+* gain at zero output that ota_dc printed at tt, 72.82 dB at 1.08 V and
+* 74.88 dB at 1.32 V (clean-clone CI run of commit d3e32fe), taken as their
+* mean, 73.85 dB or 4926, which gives T = 13.
 .param trim=13
 
 .include benches/harness.spice

@@ -9,6 +9,11 @@ pd: analog supply current in power-down
 .param trim=0
 .include benches/harness.spice
 
+* The integrator's schematic, for a configuration that does not list the drawn
+* integrator (the crossings'); where it is a cell, signoff simulates its
+* extracted netlist instead.
+.include cells/integrator.spice
+
 * Asleep throughout with the clock and START toggling, so that any path the
 * gating misses draws current. Taken from a transient because a failed
 * operating point leaves latches undecided.

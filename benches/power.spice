@@ -9,6 +9,11 @@ power: analog supply power over back-to-back conversions at 10 MHz
 .param trim=0
 .include benches/harness.spice
 
+* The integrator's schematic, for a configuration that does not list the drawn
+* integrator (the crossings'); where it is a cell, signoff simulates its
+* extracted netlist instead.
+.include cells/integrator.spice
+
 * Awake from 0.1 us and converting from 1.0 us. The average is taken over the
 * first whole frame, from its reset cycle at 1.0 us to the next at 4.4 us. At
 * tt it was within 0.03 uW of the second frame's (signoff sim, 2026-12-21).

@@ -55,7 +55,8 @@ will carry it. No limit of the specification was eased.
      - low
      - C2 is reset only in phase 2 of cycle 0, a whole phase after the SAR
        sample.
-     - conv runs its five conversions back to back.
+     - conv runs two pairs of its conversions back to back, and wake's
+       release A its first frame and the settled one after it.
    * - R6
      - The OTA was sized at nominal load and a rhigh constant-gm bias lost 30% of
        gm at -40 C.

@@ -82,28 +82,29 @@ The bias_start bench releases pd through 1 kohm with a 0.5 ns edge after
 it drives and a 50 fF route. The start-up time runs from pd crossing vdda/2
 until every output stays within 1% of vdda of its value at 2 us after
 release. The figures of the schematic at the corner supplies, from the
-clean-clone CI run of commit f2e941c on 2026-12-21 (signoff run
+clean-clone CI run of commit d3e32fe on 2026-12-21 (signoff run
 signoff/assira.toml), are listed in the following table.
 
 =========  ======  ======  ======
 Corner     tt      slow    fast
 vdda (V)   1.20    1.08    1.32
 =========  ======  ======  ======
-startup    353     203     306
-idd (uA)   30.15   21.64   40.95
-ipd (nA)   2.27    0.031   103.6
+startup    353     211     305
+idd (uA)   33.10   23.63   45.08
+ipd (nA)   2.27    0.031   103.7
 iunit      5.24    3.50    7.44
 vbp (V)    0.777   0.601   0.956
 vbpc (V)   0.618   0.483   0.759
 vbn (V)    0.313   0.375   0.260
 vbnc (V)   0.496   0.530   0.483
-vcmi (V)   0.306   0.237   0.376
+vcmi (V)   0.318   0.250   0.388
 vcmo (V)   0.599   0.539   0.660
 =========  ======  ======  ======
 
 Start-up is in ns and iunit is the current of one cascoded vbp unit in uA.
-At tt the block draws 36.2 uW, most of the rise from the earlier 29.3 uW in the
-rppd VCMO divider. vbpc and vbnc settle last at tt.
+At tt the block draws 39.7 uW: the rppd VCMO divider raised it from 29.3 uW
+to 36.2 uW, and the 5 uA VCMI sink adds the rest. vcmi sits 12 mV higher
+than with the 2.5 uA sink at every corner. vbpc and vbnc settle last at tt.
 
 A hand run of the bias_start deck with the start node saved (signoff sim at
 tt, slow and fast, 2026-12-21) shows start falling below 0.3 V 92, 470 and
@@ -191,10 +192,11 @@ common_mode_wake row missed there (wake at the slow corner, CI run of commit
 f2e941c). The sink is now one unit at 5 uA and the follower twice as wide, at
 the replica's density. In a hand run of the wake deck at the slow corner on
 the extracted integrator (a signoff sim copy, 2026-12-21) vcmi was within
-1 mV 562 ns after release, and its settled level rose from 0.237 to 0.250 V,
-closer to the replica's, because the stronger follower gives way less to the
-charge that the summing nodes draw in every reset. A 10 uA sink settled by
-462 ns but put vcmi at 0.266 V. The sink adds 2.5 uA, 3 uW at 1.2 V.
+1 mV 562 ns after release, and its settled level rose from 0.237 to 0.250 V.
+The bias_start bench, which has no switched load, shows the same rise of
+12 mV at every corner (section 3), so it comes from the follower and its sink
+themselves; its cause within them has not been traced. A 10 uA sink settled
+by 462 ns but put vcmi at 0.266 V. The sink adds 2.5 uA, 3 uW at 1.2 V.
 
 At the slow transistors and -40 C with the high supply (ss, 1.32 V) the start
 node does not fall below 0.39 V after start-up, because the 0.14 uA pull-up

@@ -29,9 +29,13 @@ largest.
 ==========
 
 The figures are from `make crossings` on 2026-12-21, on the schematics of
-commit d43cbf8 with estimated wire loads (signoff sim, summary in
-build/crossings/summary.txt). The bench of the clock generator is pd, which
-checks its gating in power-down. The comparator's offset bench runs one
+the commit that follows d3e32fe (its circuit is d3e32fe's; the pd and power
+decks there include the integrator's schematic, which the crossings'
+configuration needs), with estimated wire loads (signoff sim, summary in
+build/crossings/summary.txt). The first run of the crossings, on commit
+d43cbf8, came before the CMFB and VCMI changes of the OTA and bias notes.
+The bench of the clock generator is pd, which checks its gating in
+power-down. The comparator's offset bench runs one
 sample without mismatch here, so its offset only shows that it decides at
 the right polarity, and its decision time at 10 uV is given instead. The
 figures are listed in the following table.
@@ -39,16 +43,16 @@ figures are listed in the following table.
 ========================  =======  ===========  ==============  ==============  ==========  ===========
 Figure                    Limit    cold_ss_bcs  hot_ff_low_bcs  hot_ff_low_wcs  hot_ss_bcs  cold_ff_wcs
 ========================  =======  ===========  ==============  ==============  ==========  ===========
-bias start-up (ns)        500      369          358             403             394         149
+bias start-up (ns)        500      369          356             401             391         154
 unit current (uA)                  4.56         7.26            5.62            7.10        3.68
-OTA gain, min (dB)        60       73.7         65.2            67.3            63.5        75.7
+OTA gain, min (dB)        60       73.7         65.3            67.4            63.4        75.7
 OTA gain at zero (dB)              74.8         69.9            70.1            70.5        76.3
-DM phase margin (deg)     60       67.3         68.1            69.1            69.4        68.3
-CM phase margin (deg)     45       68.1         75.9            75.4            72.8        73.8
-settling (ns)             40       17.7         17.9            26.0            18.1        28.7
+DM phase margin (deg)     60       66.9         68.9            70.0            70.9        69.0
+CM phase margin (deg)     45       62.6         74.2            73.8            68.8        72.5
+settling (ns)             40       18.3         18.1            26.2            18.1        29.1
 switch on-resistance      5        1.39         0.70            0.62            1.13        0.35
 (kohm)
-comparator decision at    -        4.22         4.14            4.23            5.29        2.19
+comparator decision at    -        4.20         4.14            4.23            5.29        2.19
 10 uV (ns)
 power-down current (uA)   1        0.12         0.48            0.48            0.14        0.19
 ========================  =======  ===========  ==============  ==============  ==========  ===========

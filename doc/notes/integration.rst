@@ -160,7 +160,9 @@ from 21.5 to 19 us, on the reckoning that each code follows its frame's hold
 cycle after the SAR's four cycles. The wake run at the slow corner then found
 no third code (signoff sim, 2026-12-21): the corrected code follows a valid
 SAR code only after the 24 cycles of the correction datapath, about 16 us in
-that deck. Both decks keep their lengths.
+that deck. Both decks kept their lengths, and their present forms (one run
+for each sequence or release, section 3) end 3.49 us after the last
+power-down, the same margin after the last frame as the 21.5 us conv deck.
 
 3. Simulation cost
 ==================

@@ -113,15 +113,19 @@ centre (4.5 um)  vbp, vbpc, vbn, vbnc, vcmi, vcmo, vrh, vrl, ph1, ph2, pd, ph1d_
 ===============
 
 ``signoff run`` on the integrator configuration, in the clean-clone CI run
-of commit f2e941c on 2026-12-21, gives no violation in the
+of commit d3e32fe on 2026-12-21, gives no violation in the
 kit's KLayout deck and an LVS match of 248 devices and 24 ports. LVS compares
 the layout with copies of the block schematics that ``make layout`` writes
 without the estimated wire loads, because the kit's cparasitic is an ideal
-element that LVS refuses. Extraction is capacitance only, 2,599 fF of wiring
+element that LVS refuses. Extraction is capacitance only, 2,600 fF of wiring
 in all.
 
 The extracted wiring capacitance of the main nets is listed in the following
-table, against the estimated wire loads of the schematics. The column across
+table, against the estimated wire loads of the schematics. It is summed from
+the extracted netlist of the layout of commit f2e941c; the layout of commit
+d3e32fe, with the larger CMFB capacitors, gives the same figures within
+0.5 fF (a sum over the wiring capacitors of each net in the extracted
+netlists of both, 2026-12-21). The column across
 C2 holds the coupling from each summing node to its output and to its C1 top
 plate, which are the same node in phase 2, and from each output to its
 summing node. The output estimate is the sum of the integrator, OTA, CMFB
@@ -146,21 +150,22 @@ plates, C1 reads 403 fF and C2 812 fF on each side, a ratio of 0.496.
 
 The settling row of the integrator configuration was run on the extracted
 integrator, with the bias, clock generator and comparator from their
-schematics, in the same CI run. The settling times are listed in the following table. The limit
-is 40 ns.
+schematics, in the CI run of commit d3e32fe. The settling times are listed
+in the following table. The limit is 40 ns.
 
 ======  ================  ================
 Corner  1.08 V (ns)       1.32 V (ns)
 ======  ================  ================
-tt      26.9              25.1
-slow    35.7              25.5
-fast    20.7              24.5
+tt      27.4              25.4
+slow    37.1              26.0
+fast    20.9              24.6
 ======  ================  ================
 
-At slow and 1.08 V the schematic settles in 30.2 ns (signoff sim,
-2026-12-21). The extracted step
-overshoots by 5.4 mV at 20 ns and enters the band at 35.7 ns, and no slow
-tail follows.
+At slow and 1.08 V the schematic settles in 31.4 ns (signoff sim with
+--schematic, 2026-12-21). The extracted step overshoots by 6.1 mV at 21 ns
+and enters the band at 37.1 ns, and no slow tail follows. The larger CMFB
+refresh capacitors (OTA note, section 6) cost 1.4 ns there: the layout of
+commit f2e941c read 35.7 ns.
 
 5. Failures met
 ===============

@@ -149,52 +149,50 @@ than 50 mV from vcmi.
 
 The gain and settling figures with the bias block are listed in the
 following table. The ota_dc figures (dB) are of the schematic, from the
-clean-clone CI run of commit f2e941c, which gave the same figures as signoff
-sim before it. The settling of the integ_settle bench (ns) is given for the
-schematic (signoff sim, 2026-12-21) and for the drawn integrator after
-extraction (the same CI run).
+clean-clone CI run of commit d3e32fe. The settling of the integ_settle bench
+(ns) is given for the schematic (signoff sim with --schematic, 2026-12-21)
+and for the drawn integrator after extraction (the same CI run), both with
+the CMFB capacitors of section 1.
 
 =================  =====  =====  =====  =====  =====  =====
 Corner             tt     tt     slow   slow   fast   fast
 vdda (V)           1.08   1.32   1.08   1.32   1.08   1.32
 =================  =====  =====  =====  =====  =====  =====
-gain_min_db        71.4   74.2   74.8   75.7   65.2   71.1
-gain_zero_db       72.8   74.9   75.7   76.4   69.9   71.8
-settle_ns          23.8   22.3   31.1   22.9   17.9   20.4
-settle_ns, ext.    26.9   25.1   35.7   25.5   20.7   24.5
+gain_min_db        71.4   74.2   74.9   75.7   65.3   71.1
+gain_zero_db       72.8   74.9   75.3   76.4   69.9   71.8
+settle_ns          23.4   21.9   31.4   22.5   17.7   20.5
+settle_ns, ext.    27.4   25.4   37.1   26.0   20.9   24.6
 =================  =====  =====  =====  =====  =====  =====
 
-The ota_loop figures at the corner supply, from signoff sim on 2026-12-21
-(the worse-phase margins are the same in the CI run of commit f2e941c), are
-listed in the following table, with the phase margins in degrees.
+The ota_loop figures at the corner supply, from the clean-clone CI run of
+commit d3e32fe, are listed in the following table, with the phase margins
+in degrees.
 
 =================  =====  =====  =====
 Corner             tt     slow   fast
 =================  =====  =====  =====
-dm_pm_ph1_deg      68.6   68.1   67.6
-dm_pm_ph2_deg      81.5   84.1   80.1
-cm_pm_ph1_deg      73.9   68.2   76.0
-cm_pm_ph2_deg      82.2   73.0   82.7
-ugf_mhz (ph2)      55.2   50.3   64.3
-ugf_ph1_mhz        142    146    155
-cm_ugf_mhz (ph2)   37.4   32.7   38.6
+dm_pm_ph1_deg      69.7   67.7   68.1
+dm_pm_ph2_deg      81.8   84.7   80.2
+cm_pm_ph1_deg      71.9   62.8   74.9
+cm_pm_ph2_deg      80.9   65.4   81.8
+ugf_mhz (ph2)      54.9   51.0   63.9
+ugf_ph1_mhz        140    151    153
+cm_ugf_mhz (ph2)   39.5   31.8   40.9
 dm_loop_gain_db    66.2   68.5   63.1
 =================  =====  =====  =====
 
-The figures at the crossing corners, from signoff sim of the crossing
-configuration on 2026-12-21 (the same as `make crossings` gave on commit
-d43cbf8), are listed in the following table. ota_dc runs
-at the corner supply and integ_settle at 1.08 V. integ_settle was not run at
-hot_ss_bcs.
+The figures at the crossing corners, from `make crossings` with the present
+CMFB capacitors (Crossings note, section 2), are listed in the following
+table. Both benches run at the corner supply.
 
 =================  ======  ======  ======  ======  ======
 Corner             cold    hot     hot     hot     cold
                    ss bcs  ss bcs  ff bcs  ff wcs  ff wcs
-vdda, ota_dc (V)   1.08    1.08    1.08    1.08    1.32
+vdda (V)           1.08    1.08    1.08    1.08    1.32
 =================  ======  ======  ======  ======  ======
-gain_min_db        73.7    63.5    65.2    67.3    75.7
+gain_min_db        73.7    63.4    65.3    67.4    75.7
 gain_zero_db       74.8    70.5    69.9    70.1    76.3
-settle_ns          17.7    --      17.9    26.0    30.8
+settle_ns          18.3    18.1    18.1    26.2    29.1
 =================  ======  ======  ======  ======  ======
 
 The saturation margins at zero output, from operating points of the OTA with
@@ -379,14 +377,20 @@ At ss, -40 C and 1.2 V or more the bias start-up node stays above 0.39 V in
 the DC operating point, and its pull on the core gate raises the unit current
 at the slow corner and 1.32 V to 5.74 uA, against 3.70 uA at 1.08 V.
 
-The output common mode settles within 5 mV in 1.0 us at tt and 1.3 us at the
-slow corner, against 800 ns, with the previous sizing. vcmfb starts from
-vssa, so the outputs rise to 0.8 V before the refresh caps lift vcmfb, and
-the refresh caps kick vcmo, which its divider then restores. vcmi is pushed
-to 0.5 V by the same excursion through C2.
+After pd falls, vcmfb starts from vssa, so the outputs rise before the
+refresh caps lift vcmfb, the refresh caps kick vcmo, which its divider then
+restores, and vcmi is pushed up by the same excursion through C2. The wake
+bench's common-mode figure, the last of vcmo, vcmi and the output common
+mode to stay within 5 mV, reads 662, 762 and 562 ns at tt, slow and fast on
+the extracted integrator (clean-clone CI run of commit d3e32fe), against
+800 ns. At the slow corner the output common mode is the last, 3.7 mV from
+its final value at the cycle end 762 ns after release (signoff sim of wake
+at the slow corner, 2026-12-21), so a small change can move the figure by a
+whole cycle.
 
 The folding sinks have 16 mV of margin at cold_ff_wcs and 23 mV at
 hot_ff_low_wcs, and none of the margins has been run with mismatch.
 
-The OTA draws 168.7 uA at tt and 1.2 V (202 uW). The analog power row has
-not been run with this sizing.
+The OTA draws 168.7 uA at tt and 1.2 V (202 uW), and the whole analog part
+265 uW (row analog_power, clean-clone CI run of commit d3e32fe), above the
+architecture's 250 uW budget and within the 300 uW row.

@@ -37,61 +37,71 @@ ends, the two values at a corner are for 1.08 and 1.32 V.
 
 | Row | Figure | Limit | View | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| OTA DC gain over ±0.4 V output | ota_dc.gain_min_db | ≥ 60 dB | schematic | 71.4 / 74.2 | 74.8 / 75.7 | 65.2 / 71.1 |
-| OTA loop phase margin, worse phase | ota_loop.dm_pm_deg | ≥ 60° | schematic | 68.6 | 68.1 | 67.6 |
-| CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 73.9 | 68.2 | 76.0 |
-| Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | schematic | 353 | 203 | 306 |
-| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 26.9 / 25.1 | 35.7 / 25.5 | 20.7 / 24.5 |
+| OTA DC gain over ±0.4 V output | ota_dc.gain_min_db | ≥ 60 dB | schematic | 71.4 / 74.2 | 74.9 / 75.7 | 65.3 / 71.1 |
+| OTA loop phase margin, worse phase | ota_loop.dm_pm_deg | ≥ 60° | schematic | 69.7 | 67.7 | 68.1 |
+| CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 71.9 | 62.8 | 74.9 |
+| Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | schematic | 353 | 211 | 305 |
+| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 27.4 / 25.4 | 37.1 / 26.0 | 20.9 / 24.6 |
 | Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | schematic | 2.75 | | |
-| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 2 | 1 | 2 |
-| Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 2 | 1 | 2 |
-| Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -2.9 | 0.1 | -3.4 |
+| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 2 | 2 | 2 |
+| Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 2 | 2 | 2 |
+| Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -2.8 | 0.1 | -3.6 |
 | Conversion start after PD release | wake.start_ns | ≤ 1000 ns | extracted | 864 | 864 | 864 |
 | First conversion against a settled one | wake.first_error_lsb | ≤ 1 LSB | extracted | 0 | 1 | 0 |
-| Common mode within 5 mV after PD release (own row) | wake.cm_settle_ns | ≤ 800 ns | extracted | 762 | **862** | 662 |
-| Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | extracted | 262 | | |
+| Common mode within 5 mV after PD release (own row) | wake.cm_settle_ns | ≤ 800 ns | extracted | 662 | 762 | 562 |
+| Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | extracted | 265 | | |
 | Power-down current | pd.vdda_ua | ≤ 1 µA | extracted | | | 0.59 |
 | Mid-rail switch on-resistance (own row) | switch_ron.ron_max_kohm | ≤ 5 kΩ | schematic | 0.55 | 1.10 | 0.41 |
-| OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.5 at hot_ss_bcs | | |
+| OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.4 at hot_ss_bcs | | |
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-f2e941c on 2026-12-21 (`make test`, reports in build/signoff/assira,
+d3e32fe on 2026-12-21 (`make test`, reports in build/signoff/assira,
 build/signoff/integrator and build/signoff/crossings), and each is computed
 by `benches/measure.py` from what its bench wrote. The drawn integrator
 passes DRC with no error and matches its schematic in LVS (248 devices, 24
-ports). It measures 141.3 by 384.2 µm and carries 2,599 fF of extracted
+ports). It measures 141.3 by 385.5 µm and carries 2,600 fF of extracted
 wiring. The conv bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and +0.39 V
-back to back with the trim at T = 13. It gave 11, 255, 510, 767 and 1011 at
-tt, 13, 255, 511, 767 and 1010 at slow and 10, 254, 511, 768 and 1012 at
-fast, against the ideal 12, 256, 512, 768 and 1011, with equal raw and
-corrected codes. The common-mode row misses at the slow corner by one clock
-cycle and is listed in `signoff/pending`. Analog power is above the
-architecture's 250 µW budget, within the 300 µW limit.
+with the trim at T = 13, in three sequences run side by side, each from a
+power-down release: -0.39 V alone, then -0.2 V and +10 µV back to back, then
++0.2 V and +0.39 V back to back. It gave 11, 255, 510, 767 and 1011 at tt,
+13, 256, 511, 766 and 1010 at slow and 10, 254, 511, 768 and 1012 at fast,
+against the ideal 12, 256, 512, 768 and 1011, with equal raw and corrected
+codes. At the slow corner +0.2 V, the first conversion of its sequence, reads
+2 LSB low; the wake bench's first conversions there read 1 LSB below the
+settled one. Analog power is above the architecture's 250 µW budget, within
+the 300 µW limit, and bias start-up at tt is above its 300 ns budget, within
+the 500 ns row.
 
 Each block's shortest bench also ran once at five crossing corners, where
 transistors and passives sit at opposite ends (`make crossings`); every
 block worked and met its rows there (design notes, Crossings).
 
-The wall time of each single-thread ngspice run in that CI run, with its post
-script, is listed in the following table. The runs shared 8 cores with up to
-a dozen others. The CI run took 38 minutes in all, above its 30-minute aim:
-signoff starts the benches in the order of the specification's rows, so the
-whole-circuit benches began ten minutes in, after the block benches and the
-30 comparator samples, and the extracted integrator makes each whole-circuit
-iteration about 1.4 times as costly as the schematic's.
+The CI run took 25.7 minutes on 8 cores. The conv and wake benches are
+command benches that start their runs side by side (conv three, wake two),
+and `make signoff` runs the drawn core's and the crossings' configurations at
+the lowest priority beside the converter's. The CPU time of each bench at
+one corner (user and system time of `signoff sim` and every ngspice run that
+it started, measured with `/usr/bin/time` on 2026-12-21 with the benches of
+the table run in two batches, up to 13 processes on the 8 cores) and the wall
+time of each run in that CI run, where up to 23 runs shared the 8 cores, are
+listed in the following table.
 
-| Bench | Runs | Minutes per run |
-|---|---|---|
-| conv | 3 | 23.8 to 26.0 |
-| wake | 3 | 15.4 to 16.7 |
-| power | 1 | 6.2 |
-| pd | 1 | 0.8 |
-| integ_settle (the drawn core's configuration runs the same six again) | 6 | 4.7 to 6.4 |
-| ota_dc | 6 | 4.3 to 4.6 |
-| comp_offset | 30 | 0.6 to 1.1 |
-| switch_ron | 3 | 1.1 to 1.6 |
-| ota_loop | 3 | 0.2 to 0.5 |
-| bias_start | 3 | 0.1 to 0.2 |
+| Bench | Runs at a corner | CPU minutes at one corner | Wall minutes of a run in CI |
+|---|---|---|---|
+| conv | 3, side by side | 25.4 at tt | 17.0 to 18.1 (the bench) |
+| wake | 2, side by side | 15.9 at tt | 16.6 to 17.6 (the bench) |
+| power | 1 | 6.0 at tt | 11.2 |
+| comp_offset | 30 samples | 15.4 at tt, 0.5 a sample | 0.4 to 1.1 |
+| integ_settle | 2, at 1.08 and 1.32 V | 6.1 at tt | 2.7 to 3.0; 22.9 to 23.1 in the drawn core's configuration |
+| ota_dc | 2, at 1.08 and 1.32 V | 2.1 at tt | 0.8 to 0.9; 22.5 in the crossings' configuration |
+| switch_ron | 1 | 1.3 at tt | 2.2 to 2.5 |
+| pd | 1 | 0.7 at fast | 1.5 |
+| ota_loop | 1 | 0.1 at tt | 0.1 |
+| bias_start | 1 | 0.1 at tt | 0.1 |
+
+The whole-circuit benches stay above the architecture's budget of 10 CPU
+minutes for one bench at one corner; running their parts side by side is
+what keeps CI within its 30 minutes.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which the sign-off prints.
@@ -103,7 +113,7 @@ the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the logic for ngspice and the integrator's layout, and converts the five DC inputs at tt, printing each code, raw and corrected (about 25 CPU minutes) |
+| `make convert` | builds the logic for ngspice and the integrator's layout, and converts the five DC inputs at tt, printing each code, raw and corrected (three runs side by side, about 10 minutes and 25 CPU minutes) |
 | `make test` | installs pytest, runs the project's own tests, then the whole sign-off |
 
 `make bench BENCH=ota_dc CORNER=slow` runs one bench at one corner,
@@ -128,10 +138,10 @@ means that everything that failed is on the pending list.
 | `cells/` | one SPICE subcircuit per block, and the levels `integrator.spice` and `assira.spice` |
 | `rtl/` | the logic in SystemVerilog, one module per file |
 | `tb/assira_cosim.sv` | the logic, a raw-code twin and a bench SAR, as ngspice runs them |
-| `benches/` | ngspice testbenches, the whole-circuit harness and `measure.py`, which computes every figure from what the benches write |
+| `benches/` | ngspice testbenches, the whole-circuit harness, the commands `conv.py` and `wake.py` that run their decks side by side through `runs.py`, and `measure.py`, which computes every figure from what the benches write |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `layout/` | the Magic script that draws the integrator |
-| `tests/` | measurement tests, directed and random logic cases and the planted faults |
+| `tests/` | measurement and bench-command tests, directed and random logic cases and the planted faults |
 | `doc/` | the datasheet, design review findings and the design notes of each block |
 
 ## 4 References

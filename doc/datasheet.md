@@ -72,36 +72,41 @@ for 1.08 and 1.32 V.
 
 | Row | Figure | Limit | View | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| OTA DC gain over ±0.4 V output | ota_dc.gain_min_db | ≥ 60 dB | schematic | 71.4 / 74.2 | 74.8 / 75.7 | 65.2 / 71.1 |
-| OTA loop phase margin, worse phase | ota_loop.dm_pm_deg | ≥ 60° | schematic | 68.6 | 68.1 | 67.6 |
-| CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 73.9 | 68.2 | 76.0 |
-| Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | schematic | 353 | 203 | 306 |
-| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 26.9 / 25.1 | 35.7 / 25.5 | 20.7 / 24.5 |
+| OTA DC gain over ±0.4 V output | ota_dc.gain_min_db | ≥ 60 dB | schematic | 71.4 / 74.2 | 74.9 / 75.7 | 65.3 / 71.1 |
+| OTA loop phase margin, worse phase | ota_loop.dm_pm_deg | ≥ 60° | schematic | 69.7 | 67.7 | 68.1 |
+| CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 71.9 | 62.8 | 74.9 |
+| Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | schematic | 353 | 211 | 305 |
+| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 27.4 / 25.4 | 37.1 / 26.0 | 20.9 / 24.6 |
 | Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | schematic | 2.75 | | |
-| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 2 | 1 | 2 |
-| Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 2 | 1 | 2 |
-| Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -2.9 | 0.1 | -3.4 |
+| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 2 | 2 | 2 |
+| Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 2 | 2 | 2 |
+| Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -2.8 | 0.1 | -3.6 |
 | Conversion start after PD release | wake.start_ns | ≤ 1000 ns | extracted | 864 | 864 | 864 |
 | First conversion against a settled one | wake.first_error_lsb | ≤ 1 LSB | extracted | 0 | 1 | 0 |
-| Common mode within 5 mV after PD release (own row) | wake.cm_settle_ns | ≤ 800 ns | extracted | 762 | **862** | 662 |
-| Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | extracted | 262 | | |
+| Common mode within 5 mV after PD release (own row) | wake.cm_settle_ns | ≤ 800 ns | extracted | 662 | 762 | 562 |
+| Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | extracted | 265 | | |
 | Power-down current | pd.vdda_ua | ≤ 1 µA | extracted | | | 0.59 |
 | Mid-rail switch on-resistance (own row) | switch_ron.ron_max_kohm | ≤ 5 kΩ | schematic | 0.55 | 1.10 | 0.41 |
-| OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.5 at hot_ss_bcs | | |
+| OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.4 at hot_ss_bcs | | |
 
-Every figure is from the run of `.ci/run` on a clean clone of commit f2e941c
+Every figure is from the run of `.ci/run` on a clean clone of commit d3e32fe
 on 2026-12-21, and each is computed by `benches/measure.py` from what its
 bench wrote. The conv bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and
-+0.39 V back to back with the trim at T = 13. It gave 11, 255, 510, 767 and
-1011 at tt, 13, 255, 511, 767 and 1010 at slow and 10, 254, 511, 768 and 1012
-at fast, against the ideal 12, 256, 512, 768 and 1011, with equal raw and
-corrected codes. The settling time counts from the step, when the bottom
-plates move (ph2d_shrt). The common-mode row misses at the slow corner by one
-clock cycle. The same blocks met every row at the five crossing corners of
-signoff/crossings.toml, where transistors and passives sit at opposite ends.
++0.39 V with the trim at T = 13, in three sequences, each from a power-down
+release: -0.39 V alone, then -0.2 V and +10 µV back to back, then +0.2 V and
++0.39 V back to back. It gave 11, 255, 510, 767 and 1011 at tt, 13, 256,
+511, 766 and 1010 at slow and 10, 254, 511, 768 and 1012 at fast, against
+the ideal 12, 256, 512, 768 and 1011, with equal raw and corrected codes.
+The settling time counts from the step, when the bottom plates move
+(ph2d_shrt). The wake bench releases PD once 37 ns after a clock edge (the
+latest start, 864 ns) and once 0.5 ns before the edge that the synchroniser
+samples (the earliest, 801 ns), each from power-up, and compares each first
+conversion with the conversion after the first one. The same blocks met every
+row at the five crossing corners of signoff/crossings.toml, where
+transistors and passives sit at opposite ends.
 
-The drawn integrator measures 141.3 by 384.2 µm (54,280 µm²) and carries
-2,599 fF of extracted wiring. It has no DRC error in the kit's deck and
+The drawn integrator measures 141.3 by 385.5 µm (54,464 µm²) and carries
+2,600 fF of extracted wiring. It has no DRC error in the kit's deck and
 matches its schematic in LVS (248 devices, 24 ports).
 
 ## 5 Plots
@@ -109,7 +114,8 @@ matches its schematic in LVS (248 devices, 24 ports).
 The two waveform plots are drawn by doc/plots.py from the run folders of the
 run named in section 4, and the layout by doc/layout_png.py from
 build/layout/integrator.gds. The integrator output over the five conversions
-of the conv bench at tt is shown in the following figure.
+of the conv bench at tt, in its three sequences, is shown in the following
+figure.
 
 ![Integrator output](residue_tt.png)
 
