@@ -164,6 +164,20 @@ that deck. Both decks kept their lengths, and their present forms (one run
 for each sequence or release, section 3) end 3.49 us after the last
 power-down, the same margin after the last frame as the 21.5 us conv deck.
 
+2.12 Integrator lost from the pd deck at the crossings
+------------------------------------------------------
+
+When the conv bench became a command bench, the harness stopped including
+the integrator's schematic, because the command's deck gets the extracted
+integrator from signoff's netlist. In the converter's configuration signoff
+supplies the integrator to every deck, but the crossings' configuration
+lists the integrator's four blocks and not the integrator itself, and its
+pd run stopped with 'unknown subckt: xdut.xint' (make crossings,
+2026-12-21). The pd and power decks now include cells/integrator.spice
+themselves; signoff drops that copy where the integrator is a cell. pd at
+the fast corner of the converter's configuration still reads 0.587309 uA,
+as in CI, and pd at cold_ss_bcs 0.125 uA (signoff sim, 2026-12-21).
+
 3. Simulation cost
 ==================
 
@@ -258,4 +272,9 @@ dc63c07  conv 3 + 2 inputs, wake A and B     lowest priority     28.7
 In the last two the whole-circuit benches started 8.0 and 5.4 minutes in, and
 the three-input conv runs ended last. Of integ_settle's 130 s at tt,
 106 s go to the 1.4 us before the step (hand runs of a copy of that run's
-folder, 2026-12-21); the bench keeps its lead-in.
+folder, 2026-12-21); the bench keeps its lead-in. A looser reltol for the
+lead-in alone did not work: `option reltol=1e-3` before the transient, a
+`stop` at 1.4 us, then `option reltol=1e-4` and `resume` gave the same
+16,013 iterations and the same settle_ns (27.01 against 26.92 ns at reltol
+1e-4) as reltol 1e-3 throughout, so ngspice keeps the tolerance with which a
+transient started.
