@@ -110,7 +110,9 @@ XCLN  outn vssa cparasitic c=20f
 save outp outn sump sumn
 * The internal step is held to 2 ns, not to the 0.2 ns print step: at tt and
 * 1.08 V that took 58 s instead of 85 s and moved gain_min_db by 0.002 dB
-* (71.4136 against 71.4157) and gain_zero_db by 0.002 dB.
+* (71.4136 against 71.4157) and gain_zero_db by 0.002 dB (hand runs of a copy
+* of the bench's folder from the clean-clone CI run of commit ac54664,
+* 2026-12-21).
 tran 0.2n 5300n 0 2n
 let vod = v(outp) - v(outn)
 let vid = v(sumn) - v(sump)

@@ -1,6 +1,6 @@
-===========================
+=============================
 Whole-circuit testbench notes
-===========================
+=============================
 
 1. Design
 =========
@@ -267,14 +267,16 @@ Commit   Whole-circuit runs                  Short configs       CI (min)
 ac54664  conv and wake one deck each         8 cores each        37.8
 88514d1  conv 3 + 2 inputs, wake one deck    2 and 1 cores       30.1
 dc63c07  conv 3 + 2 inputs, wake A and B     lowest priority     28.7
+d3e32fe  conv 1 + 2 + 2 inputs, wake A, B    lowest priority     25.7
+f2808e6  the same                            lowest priority     27.2
 =======  ==================================  ==================  =========
 
-In the last two the whole-circuit benches started 8.0 and 5.4 minutes in, and
-the three-input conv runs ended last. Of integ_settle's 130 s at tt,
+In the runs of 88514d1 and dc63c07 the whole-circuit benches started 8.0 and
+5.4 minutes in, and the three-input conv runs ended last. Of integ_settle's 130 s at tt,
 106 s go to the 1.4 us before the step (hand runs of a copy of that run's
 folder, 2026-12-21); the bench keeps its lead-in. A looser reltol for the
 lead-in alone did not work: `option reltol=1e-3` before the transient, a
 `stop` at 1.4 us, then `option reltol=1e-4` and `resume` gave the same
 16,013 iterations and the same settle_ns (27.01 against 26.92 ns at reltol
-1e-4) as reltol 1e-3 throughout, so ngspice keeps the tolerance with which a
-transient started.
+1e-4) as reltol 1e-3 throughout, so the change did not reach the resumed
+transient.
