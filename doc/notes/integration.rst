@@ -269,10 +269,18 @@ ac54664  conv and wake one deck each         8 cores each        37.8
 dc63c07  conv 3 + 2 inputs, wake A and B     lowest priority     28.7
 d3e32fe  conv 1 + 2 + 2 inputs, wake A, B    lowest priority     25.7
 f2808e6  the same                            lowest priority     27.2
+c5b2007  the same                            lowest priority     31.1
 =======  ==================================  ==================  =========
 
 In the runs of 88514d1 and dc63c07 the whole-circuit benches started 8.0 and
-5.4 minutes in, and the three-input conv runs ended last. Of integ_settle's 130 s at tt,
+5.4 minutes in, and the three-input conv runs ended last. The last three
+runs simulate the same circuits and benches (the later commits change
+comments and documents) and gave the same figures, yet took 25.7 to 31.1
+minutes: the 8 cores are busy throughout, so the time follows the whole
+work, about 190 CPU minutes when each run has a core to itself, and how much
+each run slows when all cores are shared. The run of c5b2007 is above the
+30-minute aim. The next cuts in work are integ_settle's lead-in, 82% of its
+time in each of its 12 runs, and comp_offset's 30 samples. Of integ_settle's 130 s at tt,
 106 s go to the 1.4 us before the step (hand runs of a copy of that run's
 folder, 2026-12-21); the bench keeps its lead-in. A looser reltol for the
 lead-in alone did not work: `option reltol=1e-3` before the transient, a

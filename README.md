@@ -78,7 +78,11 @@ block worked and met its rows there (design notes, Crossings).
 
 The CI run took 25.7 minutes on 8 cores, and the run of `.ci/run` on a clean
 clone of commit f2808e6, which changed only the pd and power decks' include,
-comments and documents, 27.2 minutes with the same figures. The conv and wake benches are
+comments and documents, 27.2 minutes with the same figures. A third run of
+the same circuits and benches, on commit c5b2007, took 31.1 minutes, above
+the 30-minute aim; the CI time follows the whole work on busy cores and
+varies by that much from run to run (whole-circuit testbench notes,
+section 3). The conv and wake benches are
 command benches that start their runs side by side (conv three, wake two),
 and `make signoff` runs the drawn core's and the crossings' configurations at
 the lowest priority beside the converter's. The CPU time of each bench at
