@@ -277,7 +277,7 @@ In the runs of 88514d1 and dc63c07 the whole-circuit benches started 8.0 and
 runs simulate the same circuits and benches (the later commits change
 comments and documents) and gave the same figures, yet took 25.7 to 31.1
 minutes: the 8 cores are busy throughout, so the time follows the whole
-work, about 190 CPU minutes when summed from the CPU times in the README's
+work, about 195 CPU minutes when summed from the CPU times in the README's
 table over all corners and samples, and on how much each run slows when all
 cores are shared. The run of c5b2007 is above the
 30-minute aim. The next cuts in work are integ_settle's lead-in, 82% of its
