@@ -188,10 +188,10 @@ hand run of the integ_settle deck at the slow corner the C1 top plates sat at
 0.24 V. After pd falls the OTA outputs start through C2 and push vcmi up by
 0.24 V at the slow corner. With a 2.5 uA sink (two unit sinks in series)
 vcmi was still 7.4 mV high at the cycle end 762 ns after release, and the
-common_mode_wake row missed there (wake at the slow corner, CI run of commit
-f2e941c). The sink is now one unit at 5 uA and the follower twice as wide, at
+common_mode_wake row missed there (wake at the slow corner, clean-clone CI
+run of commit ac54664). The sink is now one unit at 5 uA and the follower twice as wide, at
 the replica's density. In a hand run of the wake deck at the slow corner on
-the extracted integrator (a signoff sim copy, 2026-12-21) vcmi was within
+the extracted integrator (a copy of that run's folder, 2026-12-21) vcmi was within
 1 mV 562 ns after release, and its settled level rose from 0.237 to 0.250 V.
 The bias_start bench, which has no switched load, shows the same rise of
 12 mV at every corner (section 3), so it comes from the follower and its sink

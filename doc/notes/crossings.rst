@@ -29,9 +29,8 @@ largest.
 ==========
 
 The figures are from `make crossings` on 2026-12-21, on the schematics of
-the commit that follows d3e32fe (its circuit is d3e32fe's; the pd and power
-decks there include the integrator's schematic, which the crossings'
-configuration needs), with estimated wire loads (signoff sim, summary in
+commit 997fb8d (its circuit is d3e32fe's; its pd and power decks include
+the integrator's schematic, which the crossings' configuration needs), with estimated wire loads (signoff sim, summary in
 build/crossings/summary.txt). The first run of the crossings, on commit
 d43cbf8, came before the CMFB and VCMI changes of the OTA and bias notes.
 The bench of the clock generator is pd, which checks its gating in

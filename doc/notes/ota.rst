@@ -53,7 +53,8 @@ capacitors in the other, one pair in ph1 and one pair in ph2, so the refresh
 runs in every phase. The refresh pair is more than twice the sense pair, so
 that each transfer removes most of the output common-mode error after
 power-down release; larger refresh capacitors load the outputs and slow the
-integrator's settling (section 6). All switches are transmission gates, and the phase
+integrator's settling (section 6). All switches are transmission gates, and
+the phase
 complements are made inside the cell. With pd high an NMOS clamps vcmfb to
 vssa, which turns the sinks off.
 
@@ -352,8 +353,9 @@ capacitors changed in place, gave the following output common-mode errors at
 that cycle end, and hand runs of integ_settle at the slow corner and 1.08 V
 the settling: 50 and 75 fF (sense and refresh) 4.4 mV and 37.6 ns, 50 and
 100 fF 3.7 mV and 39.1 ns, 35 and 50 fF 5.1 mV, 35 and 65 fF 4.1 mV and
-36.2 ns, 35 and 75 fF 3.7 mV and 37.0 ns, against 35.7 ns before (signoff
-sim copies, 2026-12-21, all with the 5 uA VCMI sink of the bias note). 35
+36.2 ns, 35 and 75 fF 3.7 mV and 37.0 ns, against 35.7 ns before (hand runs
+of copies of the slow run folders from the clean-clone CI run of commit
+ac54664, 2026-12-21, all with the 5 uA VCMI sink of the bias note). 35
 and 75 fF were drawn: the redrawn integrator settles in 37.1 ns there after
 extraction (signoff sim of integ_settle, slow corner), and the common-mode
 phase margin at the slow corner fell from 68.2 to 62.8 deg (signoff sim of
