@@ -43,14 +43,15 @@ test: cosim layout
 
 # The three configurations run side by side, each logging to build/; the
 # drawn core and the crossings print first, the converter's verdict last.
-# The two short configurations run at the lowest priority and take the cores
-# that the converter's leaves, so that its whole-circuit benches, the longest,
-# start as early as they can.
+# The two short configurations take two cores and one, so that the
+# converter's whole-circuit benches, the longest, keep most of the machine.
+# They run at normal priority because on a 2-core machine a run at the lowest
+# priority waits behind the converter's for longer than its time limit.
 signoff: cosim layout
 	mkdir -p $(BUILD)
 	status=0; \
-	nice -n 19 signoff run signoff/integrator.toml > $(BUILD)/signoff_integrator.log 2>&1 & integrator=$$!; \
-	nice -n 19 signoff run signoff/crossings.toml > $(BUILD)/signoff_crossings.log 2>&1 & crossings=$$!; \
+	signoff run -j 2 signoff/integrator.toml > $(BUILD)/signoff_integrator.log 2>&1 & integrator=$$!; \
+	signoff run -j 1 signoff/crossings.toml > $(BUILD)/signoff_crossings.log 2>&1 & crossings=$$!; \
 	signoff run $(CONFIG) > $(BUILD)/signoff_assira.log 2>&1 || status=1; \
 	wait $$integrator || status=1; \
 	wait $$crossings || status=1; \

@@ -46,10 +46,12 @@ XCWS  strobe  vssa    cparasitic c=10f
 
 Vcm   cm    vssa {vdd/2}
 
-* Differential ramp of 0.4 mV per strobe, from -39.8 mV at strobe 2 to
-* +39.8 mV at strobe 201. No strobe sees 0 V, so a zero offset reads as zero.
-Vrampp rampp cm PWL(0 {-ramp*19.9m} 300n {-ramp*19.9m} 20200n {ramp*19.9m})
-Vrampn rampn cm PWL(0 {ramp*19.9m}  300n {ramp*19.9m}  20200n {-ramp*19.9m})
+* Differential ramp of 0.8 mV per strobe, from -39.6 mV at strobe 2 to
+* +39.6 mV at strobe 101. No strobe sees 0 V, so a zero offset reads as zero.
+* The step puts at most 0.4 mV on a sample's reading, 0.23 mV rms, which adds
+* 0.01 mV to a sigma of 2.75 mV.
+Vrampp rampp cm PWL(0 {-ramp*19.8m} 300n {-ramp*19.8m} 10200n {ramp*19.8m})
+Vrampn rampn cm PWL(0 {ramp*19.8m}  300n {ramp*19.8m}  10200n {-ramp*19.8m})
 
 * Pattern about the trip level, changed 30 ns before each strobe. Strobes 2
 * to 7 alternate +/-1 mV and strobes 8 to 13 alternate +/-10 uV.
@@ -117,7 +119,7 @@ set wr_singlescale
 * Trip level from the rising ramp
 * ------------------------------------------------------------------------------
 
-tran 1n 20250n 0 10n
+tran 1n 10250n 0 10n
 let vid = v(srcp) - v(srcn)
 wrdata ramp.txt v(vdda) v(strobe) v(q) vid
 
@@ -132,7 +134,7 @@ let bad    = 0
 let never  = 1
 
 * An aborted transient still leaves vectors behind.
-if time[length(time) - 1] < 20240n
+if time[length(time) - 1] < 10240n
   let bad = 1
 end
 
@@ -142,7 +144,7 @@ let kup = floor((tup - 100n)/100n)
 if kup < 3
   let bad = 1
 end
-if kup > 201
+if kup > 101
   let bad = 1
 end
 

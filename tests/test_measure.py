@@ -731,15 +731,15 @@ def test_switch_ron_guards(tmp_path, monkeypatch, capsys, options):
 # ------------------------------------------------------------------------------
 
 def ramp_level(k):
-    """Input at strobe k, 0.4 mV a strobe from -39.8 mV at strobe 2, in volts."""
-    return min(max(-39.8e-3 + 0.4e-3 * (k - 2), -39.8e-3), 39.8e-3)
+    """Input at strobe k, 0.8 mV a strobe from -39.6 mV at strobe 2, in volts."""
+    return min(max(-39.6e-3 + 0.8e-3 * (k - 2), -39.6e-3), 39.6e-3)
 
 
-def ramp_run(run_dir, trip=2.3e-3, end_ns=20250, inverted=False):
+def ramp_run(run_dir, trip=2.3e-3, end_ns=10250, inverted=False):
     """The input steps 30 ns ahead of each strobe, and q follows it 0.5 ns after the edge."""
     times_ns, strobe, q, vid = [], [], [], []
     decided = 0.0
-    for k in range(203):
+    for k in range(103):
         edge = 100 + 100 * k
         for offset in (0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, *range(5, 100, 5)):
             time = edge + offset
@@ -760,7 +760,7 @@ def ramp_trip(run_dir):
 
 
 def test_trip_level_known_answer(tmp_path):
-    # q rises at the first strobe above 2.3 mV, which sees 2.6 mV after 2.2 mV
+    # q rises at the first strobe above 2.3 mV, which sees 2.8 mV after 2.0 mV
     assert ramp_trip(ramp_run(tmp_path)) == pytest.approx(2.4e-3, abs=1e-9)
 
 
@@ -768,7 +768,7 @@ def test_trip_level_of_a_negative_offset(tmp_path):
     assert ramp_trip(ramp_run(tmp_path, trip=-7.1e-3)) == pytest.approx(-7.2e-3, abs=1e-9)
 
 
-@pytest.mark.parametrize("options", [{"trip": 45e-3}, {"trip": -45e-3}, {"end_ns": 20000},
+@pytest.mark.parametrize("options", [{"trip": 45e-3}, {"trip": -45e-3}, {"end_ns": 10000},
                                      {"inverted": True}])
 def test_trip_level_guards(tmp_path, options):
     # never trips, trips from the start, cut short, and q of the wrong sign

@@ -68,10 +68,10 @@ The comp_offset testbench feeds each input from vdda/2 through 1 kohm, with
 an inverter of the clock generator's output-stage size with 10 fF of wire,
 driven by a 0.3 ns source edge, at 100 ns period and 45 ns high. q and qb each
 carry an inverter of DAC-gate size, one of logic-input size and 12 fF of
-cparasitic. The first run ramps the differential input by 0.4 mV per strobe
-from -39.8 mV to +39.8 mV over 200 strobes. The offset is the mean of the
+cparasitic. The first run ramps the differential input by 0.8 mV per strobe
+from -39.6 mV to +39.6 mV over 100 strobes. The offset is the mean of the
 input levels at the first strobe with q high and at the strobe before it, so
-the resolution is 0.2 mV. The second run alternates +/-1 mV about that level
+a sample's reading is within 0.4 mV of its trip level. The second run alternates +/-1 mV about that level
 for six strobes (decide_ns, from strobe to q at vdda/2, and power), then
 +/-10 uV for six strobes (decide_10uv_ns, from strobe until outp and outn and
 also q and qb differ by 0.8 vdda). No figure is printed if the ramp does not
@@ -80,23 +80,24 @@ cross, if q does not follow a 1 mV input, or if a decision takes longer than
 over the 1 mV decisions.
 
 The figures of the schematic without mismatch are listed in the following
-table. CPU time is that of one signoff sim run.
+table (signoff sim with the 0.8 mV ramp, 2026-12-21). CPU time is that of
+one signoff sim run, four runs side by side.
 
 =====================  ======  ======  ======  ======
 Corner                 tt      slow    fast    fast
 vdda (V)               1.20    1.08    1.32    1.08
 =====================  ======  ======  ======  ======
 offset (mV)            0.00    0.00    0.00    0.00
-decide, 1 mV (ns)      2.35    3.27    2.15    2.68
-decide, 10 uV (ns)     3.35    4.33    3.43    4.18
-power (uW)             2.14    1.44    3.31    2.00
+decide, 1 mV (ns)      2.35    3.28    2.15    2.69
+decide, 10 uV (ns)     3.35    4.41    3.45    4.15
+power (uW)             2.20    1.49    3.40    2.05
 kickback diff. (mV)    1.68    1.28    2.07    1.44
 kickback CM (mV)       21.9    11.9    34.4    24.6
-CPU time (s)           37      40      36      35
+CPU time (s)           17      17      14      14
 =====================  ======  ======  ======  ======
 
-Power is taken over decisions that change q every cycle, so 2.14 uW at tt is
-214 fJ per decision against the 15 uW budget.
+Power is taken over decisions that change q every cycle, so 2.20 uW at tt is
+220 fJ per decision against the 15 uW budget.
 
 The mismatch run at tt (30 samples, signoff seeds) of the clean-clone run of
 commit 7b5f4bd on 2026-12-21 (signoff run signoff/assira.toml) is summarised
@@ -155,6 +156,15 @@ each run from the waveforms that the testbench writes.
 
 The first testbench limited the step to 0.1 ns and ran both ramps, which took
 5 min at tt. The ramp run now allows 10 ns steps between strobes.
+
+The ramp then still took 20.6 s of a sample's 24 s at tt (82,670 iterations
+against 9,680 for the pattern run, hand run of a copied sample folder on
+2026-12-21), and the 30 samples were the largest block bench of the sign-off.
+Its step was doubled to 0.8 mV. A uniform error of at most 0.4 mV adds
+0.23 mV rms, which moves a sigma of 2.75 mV by 0.01 mV. Two samples at tt
+(signoff sim, 2026-12-21) read -2.00 and -2.40 mV with the 0.4 mV step and
+-1.60 and -2.40 mV with the 0.8 mV step, in 14.6 s a sample instead of
+25 s.
 
 5. Open points
 ==============
