@@ -63,7 +63,7 @@ will carry it. No limit of the specification was eased.
      - high
      - gm is sized at the slow corner, and the constant-gm resistor is rppd.
      - integ_settle at every corner and both supply ends (row settling, on the
-       schematic until the layout exists).
+       extracted integrator in signoff/integrator.toml).
    * - R7
      - Rounding E1 on its own adds a 0.5 LSB sawtooth and backward steps.
      - medium
@@ -159,8 +159,7 @@ will carry it. No limit of the specification was eased.
        66 degrees (signoff sim, 2026-12-21). The drawn integrator reads
        35.7 ns there after extraction (clean-clone CI run of commit f2e941c).
      - integ_settle at every corner and both supply ends (row settling on the
-       schematic in signoff/assira.toml, and on the extracted integrator in
-       signoff/integrator.toml).
+       extracted integrator in signoff/integrator.toml).
    * - R18
      - After power-down release VCMO and the OTA output common mode settled
        1.2 to 1.3 us later at the slow corner, after the first frame had

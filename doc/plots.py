@@ -5,7 +5,8 @@
 """Writes the datasheet's PNG plots from the waveforms that the benches leave
 in their run folders. Usage: python3 doc/plots.py RUN_FOLDER_OF_SIGNOFF
 
-The folder is build/signoff/assira (a whole run) or one made by signoff sim.
+The folder is build/signoff (a whole run, whose integrator configuration
+holds the settling runs) or one made by signoff sim.
 Each plot's title names the bench, corner and view that made it.
 """
 

@@ -99,22 +99,23 @@ CPU time (s)           17      17      14      14
 Power is taken over decisions that change q every cycle, so 2.20 uW at tt is
 220 fJ per decision against the 15 uW budget.
 
-The mismatch run at tt (30 samples, signoff seeds) of the clean-clone run of
-commit 7b5f4bd on 2026-12-21 (signoff run signoff/assira.toml) is summarised
-in the following table.
+The mismatch run at tt (30 samples, signoff seeds) of the clean-clone CI run
+of commit c916415 on 2026-12-21 (signoff run signoff/assira.toml) is
+summarised in the following table.
 
 =====================  ======  ======  ======  ======
 Figure                 sigma   mean    least   most
 =====================  ======  ======  ======  ======
-offset (mV)            2.75    0.40    -4.80   5.20
-decide, 1 mV (ns)              2.36    2.30    2.40
-decide, 10 uV (ns)             3.10    2.92    3.91
-power (uW)                     2.14    2.13    2.16
+offset (mV)            2.76    0.46    -4.80   5.60
+decide, 1 mV (ns)              2.37    2.30    2.46
+decide, 10 uV (ns)             2.96    2.81    3.38
+power (uW)                     2.20    2.18    2.22
 =====================  ======  ======  ======  ======
 
-The sigma of 2.75 mV is within the 4 mV design budget and the
-specification's 10 mV. In that run the 30 samples took 17.6 min of wall
-time on a fully loaded machine, 29 to 43 s each with the post script.
+The sigma of 2.76 mV is within the 4 mV design budget and the
+specification's 10 mV. With the 0.4 mV ramp step the same seeds gave
+2.75 mV (clean-clone CI run of commit d3e32fe). In the c916415 run the 30
+samples took 0.2 to 0.4 min of wall time each beside up to 21 other runs.
 
 A version of the testbench that follows the rising ramp with a falling one
 found the same trip strobes in both directions at tt, slow and fast and at

@@ -256,10 +256,13 @@ block benches must be short for them to start early: ota_dc holds its
 internal step to 2 ns instead of its 0.2 ns print step, which took 58 s
 instead of 85 s at tt and 1.08 V and moved gain_min_db by 0.002 dB (hand
 runs of a copy of the bench's folder from the clean-clone CI run of commit
-ac54664, 2026-12-21). `make signoff` runs the drawn core's and the crossings'
-configurations at the lowest priority, so that they take the cores that the
-converter's leaves. The clean-clone CI runs on the way are listed in the
-following table.
+ac54664, 2026-12-21). `make signoff` ran the drawn core's and the
+crossings' configurations at the lowest priority from commit dc63c07, so
+that they took the cores that the converter's left. On a 2-core machine the
+converter's configuration keeps both cores busy for over an hour, and a run
+at the lowest priority would wait behind it for longer than its 60-minute
+limit, so from commit c916415 they run at normal priority on two cores and
+one. The clean-clone CI runs on the way are listed in the following table.
 
 =======  ==================================  ==================  =========
 Commit   Whole-circuit runs                  Short configs       CI (min)
@@ -270,22 +273,57 @@ dc63c07  conv 3 + 2 inputs, wake A and B     lowest priority     28.7
 d3e32fe  conv 1 + 2 + 2 inputs, wake A, B    lowest priority     25.7
 f2808e6  the same                            lowest priority     27.2
 c5b2007  the same                            lowest priority     31.1
+c916415  the same, no settling runs          2 and 1 cores       19.4
 =======  ==================================  ==================  =========
 
 In the runs of 88514d1 and dc63c07 the whole-circuit benches started 8.0 and
-5.4 minutes in, and the three-input conv runs ended last. The last three
-runs simulate the same circuits and benches (the later commits change
-comments and documents) and gave the same figures, yet took 25.7 to 31.1
-minutes: the 8 cores are busy throughout, so the time follows the whole
-work, about 195 CPU minutes when summed from the CPU times in the README's
-table over all corners and samples, and on how much each run slows when all
-cores are shared. The run of c5b2007 is above the
-30-minute aim. The next cuts in work are integ_settle's lead-in, 82% of its
-time in each of its 12 runs, and comp_offset's 30 samples. Of integ_settle's 130 s at tt,
-106 s go to the 1.4 us before the step (hand runs of a copy of that run's
-folder, 2026-12-21); the bench keeps its lead-in. A looser reltol for the
-lead-in alone did not work: `option reltol=1e-3` before the transient, a
-`stop` at 1.4 us, then `option reltol=1e-4` and `resume` gave the same
-16,013 iterations and the same settle_ns (27.01 against 26.92 ns at reltol
-1e-4) as reltol 1e-3 throughout, so the change did not reach the resumed
-transient.
+5.4 minutes in, and the three-input conv runs ended last. The runs of
+d3e32fe, f2808e6 and c5b2007 simulate the same circuits and benches (the
+later commits change comments and documents) and gave the same figures, yet
+took 25.7 to 31.1 minutes: the 8 cores were busy throughout, so the time
+followed the whole work, about 195 CPU minutes when summed from the CPU
+times of each bench over all corners and samples, and on how much each run
+slows when all cores are shared.
+
+Commit c916415 took two cuts in work. The settling row now stands only in
+the drawn core's configuration, which judges the extracted integrator at
+the same corners and supplies, so the converter's configuration no longer
+runs integ_settle's six runs. The comparator's ramp takes 0.8 mV a strobe
+instead of 0.4 mV, which halves each of the 30 samples (Comparator notes,
+section 4). Its clean-clone CI run took 19.4 minutes and 143 CPU minutes,
+summed over all its runs with `/usr/bin/time` around `.ci/run`, and gave the
+figures of the d3e32fe run but for the comparator's sigma (2.76 against
+2.75 mV). The whole-circuit benches started 1.7 to 2.0 minutes after the
+sign-off's first run and ended 18.0 minutes after it.
+
+The time of a whole-circuit run goes to its frames. A copy of conv's
+second sequence at tt from a signoff sim run of commit a1dfdc5, run by hand
+on 2026-12-21, took 446 s for its 11.3 us, 50 s for the first 1.0 us
+(release and wake-up, until the first reset cycle) and 431 s up to the last
+power-down, so the 3.49 us that waits for the last code in power-down costs
+15 s (3%). Each microsecond of frames costs about 56 s at tt.
+
+Shorter integ_settle runs were tried and not adopted. Of integ_settle's
+103 s at tt, 1.08 V, most goes to the 1.4 us before the step. A looser
+reltol for the lead-in alone did not work: `option reltol=1e-3` before the
+transient, a `stop` at 1.4 us, then `option reltol=1e-4` and `resume` gave
+the same 16,013 iterations and the same settle_ns (27.01 against 26.92 ns
+at reltol 1e-4) as reltol 1e-3 throughout, so the change did not reach the
+resumed transient. Hand runs of copies of the extracted integrator's runs at
+1.08 V (signoff sim of commit a1dfdc5, 2026-12-21) with the step cycle moved
+from 1.5 to 1.0 us, with reltol 1e-3, and with both, are listed in the
+following table against the deck as it stands.
+
+=====================  ============  ============  ============  =========
+Deck                   slow (ns)     tt (ns)       fast (ns)     CPU (s)
+=====================  ============  ============  ============  =========
+step at 1.5 us, 1e-4   37.12         27.38         20.90         about 103
+step at 1.0 us, 1e-4   37.26         27.45         20.90         76 to 82
+step at 1.5 us, 1e-3   37.23         27.44         21.01         55 to 61
+step at 1.0 us, 1e-3   37.37         27.52         21.03         42 to 45
+=====================  ============  ============  ============  =========
+
+Each cut reads up to 0.25 ns later at the corner where the row has the
+least margin, either because the core has not quite settled from its
+release or from the looser tolerance, and saves 2 to 6 CPU minutes of the
+whole run, so the bench keeps its 1.4 us lead-in and reltol 1e-4.

@@ -42,7 +42,7 @@ ends, the two values at a corner are for 1.08 and 1.32 V.
 | CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 71.9 | 62.8 | 74.9 |
 | Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | schematic | 353 | 211 | 305 |
 | Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 27.4 / 25.4 | 37.1 / 26.0 | 20.9 / 24.6 |
-| Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | schematic | 2.75 | | |
+| Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | schematic | 2.76 | | |
 | Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 2 | 2 | 2 |
 | Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 2 | 2 | 2 |
 | Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -2.8 | 0.1 | -3.6 |
@@ -55,9 +55,11 @@ ends, the two values at a corner are for 1.08 and 1.32 V.
 | OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.4 at hot_ss_bcs | | |
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-d3e32fe on 2026-12-21 (`make test`, reports in build/signoff/assira,
+c916415 on 2026-12-21 (`make test`, reports in build/signoff/assira,
 build/signoff/integrator and build/signoff/crossings), and each is computed
-by `benches/measure.py` from what its bench wrote. The drawn integrator
+by `benches/measure.py` from what its bench wrote. The settling row is
+judged in the drawn core's configuration, signoff/integrator.toml, and the
+others in signoff/assira.toml and signoff/crossings.toml. The drawn integrator
 passes DRC with no error and matches its schematic in LVS (248 devices, 24
 ports). It measures 141.3 by 385.5 µm and carries 2,600 fF of extracted
 wiring. The conv bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and +0.39 V
@@ -76,38 +78,40 @@ Each block's shortest bench also ran once at five crossing corners, where
 transistors and passives sit at opposite ends (`make crossings`); every
 block worked and met its rows there (design notes, Crossings).
 
-The CI run took 25.7 minutes on 8 cores, and the run of `.ci/run` on a clean
-clone of commit f2808e6, which changed only the pd and power decks' include,
-comments and documents, 27.2 minutes with the same figures. A third run of
-the same circuits and benches, on commit c5b2007, took 31.1 minutes, above
-the 30-minute aim; the CI time follows the whole work on busy cores and
-varies by that much from run to run (whole-circuit testbench notes,
-section 3). The conv and wake benches are
-command benches that start their runs side by side (conv three, wake two),
-and `make signoff` runs the drawn core's and the crossings' configurations at
-the lowest priority beside the converter's. The CPU time of each bench at
-one corner (user and system time of `signoff sim` and every ngspice run that
-it started, measured with `/usr/bin/time` on 2026-12-21 with the benches of
-the table run in two batches, up to 13 processes on the 8 cores) and the wall
-time of each run in that CI run, where up to 23 runs shared the 8 cores, are
-listed in the following table.
+The CI run took 19.4 minutes on 8 cores. Its CPU time, summed over all its
+runs, was 143 minutes: the user and system time of `.ci/run` and of every
+process that it started, measured with `/usr/bin/time` around the whole run.
+On a 2-core machine the same work needs at least 72 minutes, within the
+120-minute limit; that case was estimated from this sum and not run. The
+conv and wake benches are command benches that start their runs side by side
+(conv three, wake two), and `make signoff` runs the three configurations
+side by side, the drawn core's on two cores and the crossings' on one. The
+CPU time of each bench at one corner (user and system time of `signoff sim`
+and every ngspice run that it started, measured with `/usr/bin/time` on
+2026-12-21 beside other runs) and the wall time of a run in that CI run,
+where up to 22 runs shared the 8 cores, are listed in the following table.
 
 | Bench | Runs at a corner | CPU minutes at one corner | Wall minutes of a run in CI |
 |---|---|---|---|
-| conv | 3, side by side | 25.4 at tt | 17.0 to 18.1 (the bench) |
-| wake | 2, side by side | 15.9 at tt | 16.6 to 17.6 (the bench) |
-| power | 1 | 6.0 at tt | 11.2 |
-| comp_offset | 30 samples | 15.4 at tt, 0.5 a sample | 0.4 to 1.1 |
-| integ_settle | 2, at 1.08 and 1.32 V | 6.1 at tt | 2.7 to 3.0; 22.9 to 23.1 in the drawn core's configuration |
-| ota_dc | 2, at 1.08 and 1.32 V | 2.1 at tt | 0.8 to 0.9; 22.5 in the crossings' configuration |
-| switch_ron | 1 | 1.3 at tt | 2.2 to 2.5 |
-| pd | 1 | 0.7 at fast | 1.5 |
-| ota_loop | 1 | 0.1 at tt | 0.1 |
+| conv | 3, side by side | 23.4 at tt | 15.6 to 16.2 (the bench) |
+| wake | 2, side by side | 15.9 at tt | 15.3 to 16.0 (the bench) |
+| power | 1 | 6.0 at tt | 10.7 |
+| comp_offset | 30 samples | 7.5 at tt, 0.25 a sample | 0.2 to 0.4 |
+| integ_settle | 2, at 1.08 and 1.32 V, drawn core's configuration only | 3.4 to 5.1 at tt | 3.8 to 5.5 |
+| ota_dc | 2, at 1.08 and 1.32 V | 2.1 at tt | 0.7 to 0.9; 0.8 in the crossings' configuration |
+| switch_ron | 1 | 1.3 at tt | 1.9 to 2.3 |
+| pd | 1 | 0.7 at fast | 1.0 |
+| ota_loop | 1 | 0.1 at tt | 0.1 to 0.2 |
 | bias_start | 1 | 0.1 at tt | 0.1 |
+| whole CI run | every run of the three configurations, the tests and the builds | 143 in all | 19.4 |
 
-The whole-circuit benches stay above the architecture's budget of 10 CPU
-minutes for one bench at one corner; running their parts side by side is
-what keeps CI within its 30 minutes.
+The CPU time of one run depends on what runs beside it: integ_settle at tt
+took 5.1 and 3.4 CPU minutes in two `signoff sim` runs of the same deck.
+The conv, comp_offset and integ_settle figures were measured on the benches
+of commit c916415, and the others in the same way earlier on 2026-12-21, on
+the same circuits and benches. The whole-circuit benches stay above the
+architecture's budget of 10 CPU minutes for one bench at one corner; running
+their parts side by side is what keeps CI within its 30 minutes.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which the sign-off prints.
@@ -133,7 +137,8 @@ make, and `signoff`, the project's sign-off tool. The sign-off runs three
 configurations side by side and prints their reports in this order:
 `signoff/integrator.toml` (the drawn core's DRC, LVS, extraction and
 settling), `signoff/crossings.toml` (the cases kept from the crossings) and
-`signoff/assira.toml` (every bench at the typical, slow and fast corners).
+`signoff/assira.toml` (every other bench at the typical, slow and fast
+corners).
 Only a last line of `SIGNOFF PASS` in each is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 

@@ -77,7 +77,7 @@ for 1.08 and 1.32 V.
 | CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 71.9 | 62.8 | 74.9 |
 | Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | schematic | 353 | 211 | 305 |
 | Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 27.4 / 25.4 | 37.1 / 26.0 | 20.9 / 24.6 |
-| Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | schematic | 2.75 | | |
+| Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | schematic | 2.76 | | |
 | Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 2 | 2 | 2 |
 | Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 2 | 2 | 2 |
 | Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -2.8 | 0.1 | -3.6 |
@@ -89,9 +89,10 @@ for 1.08 and 1.32 V.
 | Mid-rail switch on-resistance (own row) | switch_ron.ron_max_kohm | ≤ 5 kΩ | schematic | 0.55 | 1.10 | 0.41 |
 | OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.4 at hot_ss_bcs | | |
 
-Every figure is from the run of `.ci/run` on a clean clone of commit d3e32fe
+Every figure is from the run of `.ci/run` on a clean clone of commit c916415
 on 2026-12-21, and each is computed by `benches/measure.py` from what its
-bench wrote. The conv bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and
+bench wrote. The settling row is judged in signoff/integrator.toml, the
+drawn core's configuration, and the others in signoff/assira.toml. The conv bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and
 +0.39 V with the trim at T = 13, in three sequences, each from a power-down
 release: -0.39 V alone, then -0.2 V and +10 µV back to back, then +0.2 V and
 +0.39 V back to back. It gave 11, 255, 510, 767 and 1011 at tt, 13, 256,
