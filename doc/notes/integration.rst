@@ -305,7 +305,7 @@ power-down, so the 3.49 us that waits for the last code in power-down costs
 
 Shorter integ_settle runs were tried and not adopted. Of integ_settle's
 103 s at tt, 1.08 V, most goes to the 1.4 us before the step. A looser
-reltol for the lead-in alone did not work: `option reltol=1e-3` before the
+reltol for the time before the step alone did not work: `option reltol=1e-3` before the
 transient, a `stop` at 1.4 us, then `option reltol=1e-4` and `resume` gave
 the same 16,013 iterations and the same settle_ns (27.01 against 26.92 ns
 at reltol 1e-4) as reltol 1e-3 throughout, so the change did not reach the
