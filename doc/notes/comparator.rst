@@ -115,7 +115,7 @@ power (uW)                     2.20    2.18    2.22
 The sigma of 2.76 mV is within the 4 mV design budget and the
 specification's 10 mV. With the 0.4 mV ramp step the same seeds gave
 2.75 mV (clean-clone CI run of commit d3e32fe). In the c916415 run the 30
-samples took 0.2 to 0.4 min of wall time each beside up to 21 other runs.
+samples took 0.2 to 0.4 min of wall time each beside up to 18 other runs.
 
 A version of the testbench that follows the rising ramp with a falling one
 found the same trip strobes in both directions at tt, slow and fast and at

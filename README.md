@@ -89,7 +89,7 @@ side by side, the drawn core's on two cores and the crossings' on one. The
 CPU time of each bench at one corner (user and system time of `signoff sim`
 and every ngspice run that it started, measured with `/usr/bin/time` on
 2026-12-21 beside other runs) and the wall time of a run in that CI run,
-where up to 22 runs shared the 8 cores, are listed in the following table.
+where up to 19 bench runs shared the 8 cores, are listed in the following table.
 
 | Bench | Runs at a corner | CPU minutes at one corner | Wall minutes of a run in CI |
 |---|---|---|---|
