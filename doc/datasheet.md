@@ -95,8 +95,8 @@ bench wrote. The settling row is judged in signoff/integrator.toml, the
 drawn core's configuration, the OTA gain at hot_ss_bcs in
 signoff/crossings.toml, and the others in signoff/assira.toml. The conv
 bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and +0.39 V with the trim at
-T = 13, in three sequences, each from a power-down release: -0.39 V alone, then -0.2 V and +10 µV back to back, then +0.2 V and
-+0.39 V back to back. It gave 11, 255, 510, 767 and 1011 at tt, 13, 256,
+T = 13, in three sequences, each from a power-down release: -0.39 V alone,
+then -0.2 V and +10 µV back to back, then +0.2 V and +0.39 V back to back. It gave 11, 255, 510, 767 and 1011 at tt, 13, 256,
 511, 766 and 1010 at slow and 10, 254, 511, 768 and 1012 at fast, against
 the ideal 12, 256, 512, 768 and 1011, with equal raw and corrected codes.
 The settling time counts from the step, when the bottom plates move
