@@ -9,7 +9,7 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/assira_cosim.vvp
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim convert bench test signoff clean
+.PHONY: all cosim convert five bench test signoff clean
 
 all: cosim
 
@@ -27,9 +27,18 @@ $(COSIM): $(RTL) tb/assira_cosim.sv
 # Benches
 # ------------------------------------------------------------------------------
 
-# The five codes of the conversion bench at the typical corner
+# The five codes of the conversion bench at the typical corner, with the
+# model's codes beside them
 convert: cosim layout
 	signoff sim $(CONFIG) conv --corner tt
+
+# The five codes through the model at every corner, in seconds, from the
+# committed parameters
+five:
+	for corner in $(MODEL_CORNERS); do \
+	    echo "$$corner"; \
+	    python3 model/run.py five $(PARAMS)/$$corner.txt --folder $(BUILD)/model/$$corner || exit 1; \
+	done
 
 # One bench at one corner, e.g. make bench BENCH=ota_dc CORNER=slow
 bench: cosim layout
@@ -57,6 +66,47 @@ signoff: cosim layout
 	wait $$crossings || status=1; \
 	cat $(BUILD)/signoff_integrator.log $(BUILD)/signoff_crossings.log $(BUILD)/signoff_assira.log; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+.PHONY: trim params sweep logic
+
+MODEL_CORNERS := tt slow fast
+PARAMS        := model/corners
+
+# The model bench at one corner: its block simulations, then the tester trim
+# on the model, printing T and the INL before and after, e.g.
+# make trim CORNER=slow. signoff sim exits non-zero on any missed row, the
+# stretch row too, so the bench's own line of figures decides.
+trim: cosim layout
+	mkdir -p $(BUILD)/trim
+	-signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/trim/$(CORNER) \
+	    > $(BUILD)/trim/$(CORNER).log 2>&1
+	grep -q -e '^model $(CORNER): inl_' $(BUILD)/trim/$(CORNER).log || \
+	    { tail -20 $(BUILD)/trim/$(CORNER).log; exit 1; }
+	grep -h -e '^model $(CORNER): inl_' $(BUILD)/trim/$(CORNER).log | tr ',' '\n' | \
+	    grep -e 'trim=' -e 'inl_' | sed 's/^model $(CORNER): //; s/^ //'
+
+# The committed parameters of each corner, from the model bench's block
+# simulations (a few minutes a corner)
+params: cosim layout
+	mkdir -p $(BUILD)/trim
+	for corner in $(MODEL_CORNERS); do \
+	    $(MAKE) --no-print-directory trim CORNER=$$corner || exit 1; \
+	    python3 model/run.py keep $(BUILD)/trim/$$corner/spec/model/$$corner/model_params.txt \
+	        $(PARAMS)/$$corner.txt --corner $$corner || exit 1; \
+	done
+
+# The logic bench around the model and the reset test, in build/logic
+logic:
+	python3 benches/logic.py
+
+# The model's INL against OTA gain at tt, for the datasheet
+sweep:
+	mkdir -p $(BUILD)/sweep
+	python3 model/run.py sweep $(PARAMS)/tt.txt doc/inl_gain.csv --folder $(BUILD)/sweep
 
 # ------------------------------------------------------------------------------
 # Crossings

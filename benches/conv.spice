@@ -6,19 +6,13 @@ conv: DC inputs back to back, raw and corrected codes
 * benches/conv.py runs this deck once for each sequence of the five function
 * inputs, the sequences side by side, and puts the corner's header, the cells
 * and the line
-*     .param vi1=... vi2=... vi3=... frames=N
+*     .param vi1=... vi2=... vi3=... frames=N trim=T
 * ahead of it: N inputs of the sequence, in volts, with the unused ones
-* repeating the last.
+* repeating the last, and the trim code.
 
 * Half the CPU of reltol=1e-4; the residue moved by 0.16 mV (0.01 LSB) in a
 * three-microsecond comparison at tt.
 .option method=gear reltol=1e-3
-
-* Trim as a tester would program it, T = round(2^17 C1 / (C2 A)). A is the
-* gain at zero output that ota_dc printed at tt, 72.82 dB at 1.08 V and
-* 74.88 dB at 1.32 V (clean-clone CI run of commit d3e32fe), taken as their
-* mean, 73.85 dB or 4926, which gives T = 13.
-.param trim=13
 
 .include benches/harness.spice
 

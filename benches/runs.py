@@ -41,22 +41,23 @@ def environment():
     return [os.environ[name] for name in names]
 
 
-def deck_text(root, folder, deck, params, title):
+def deck_text(root, folder, deck, params, title, harness=True):
     """The deck of one run: header, cells, params, then deck with the harness
-    read in and $ROOT given relative to the run folder (ngspice lowers the case
-    of a path in sim_args)."""
+    read in (where harness is true) and $ROOT given relative to the run folder
+    (ngspice lowers the case of a path in sim_args)."""
     _, header, netlist = environment()
     with open(os.path.join(root, deck)) as handle:
         body = handle.read().split("\n")[1:]
     include = re.compile(r"^\.include\s+" + re.escape(HARNESS) + r"\s*$")
-    if sum(bool(include.match(line)) for line in body) != 1:
-        raise BenchError(f"{deck} must include {HARNESS} once")
+    if sum(bool(include.match(line)) for line in body) != (1 if harness else 0):
+        raise BenchError(f"{deck} must include {HARNESS} {'once' if harness else 'nowhere'}")
     with open(os.path.join(root, HARNESS)) as handle:
         harness = handle.read()
     body = [harness if include.match(line) else line for line in body]
     text = "\n".join(body).replace("$ROOT", os.path.relpath(root, folder))
     values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f".param {values}", text])
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"'] + ([f".param {values}"] if params else [])
+    return "\n".join(lines + [text])
 
 
 def check_log(name, text):
@@ -67,10 +68,9 @@ def check_log(name, text):
     return problems
 
 
-def run_side_by_side(root, deck, runs):
-    """Run deck once for each (name, title, params) of runs, side by side.
-
-    Returns the folders and the log texts, in the order of runs."""
+def start(root, deck, runs, harness=True):
+    """Start deck once for each (name, title, params) of runs, each in its own
+    folder. Returns what finish() needs."""
     run_dir, _, _ = environment()
     started = []
     try:
@@ -78,7 +78,7 @@ def run_side_by_side(root, deck, runs):
             folder = os.path.join(run_dir, name)
             os.makedirs(folder, exist_ok=True)
             with open(os.path.join(folder, "run.sp"), "w") as handle:
-                handle.write(deck_text(root, folder, deck, params, title) + "\n")
+                handle.write(deck_text(root, folder, deck, params, title, harness) + "\n")
             log = open(os.path.join(folder, "run.log"), "w")
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
                                        stdout=log, stderr=subprocess.STDOUT)
@@ -88,7 +88,21 @@ def run_side_by_side(root, deck, runs):
             process.kill()
             log.close()
         raise
+    return started
 
+
+def stop(started):
+    """End the runs that start() began, without their results."""
+    for _, _, log, process in started:
+        process.kill()
+        process.wait()
+        log.close()
+
+
+def finish(started):
+    """Wait for the runs that start() began. Returns the folders and the log
+    texts, in the order of its runs, or raises BenchError with every problem
+    found."""
     problems, folders, logs = [], [], []
     for name, folder, log, process in started:
         status = process.wait()
@@ -103,6 +117,13 @@ def run_side_by_side(root, deck, runs):
     if problems:
         raise BenchError("\n".join(["a run failed, so no figure is given"] + problems))
     return folders, logs
+
+
+def run_side_by_side(root, deck, runs):
+    """Run deck once for each (name, title, params) of runs, side by side.
+
+    Returns the folders and the log texts, in the order of runs."""
+    return finish(start(root, deck, runs))
 
 
 def main(program, deck, plan, gather, figures):

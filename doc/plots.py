@@ -2,12 +2,13 @@
 # ==============================================================================
 # plots.py    datasheet plots from sign-off run folders
 # ==============================================================================
-"""Writes the datasheet's PNG plots from the waveforms that the benches leave
-in their run folders. Usage: python3 doc/plots.py RUN_FOLDER_OF_SIGNOFF
+"""Writes the datasheet's PNG plots from the waveforms and tables that the
+benches leave in their run folders. Usage: python3 doc/plots.py RUN_FOLDER
 
 The folder is build/signoff (a whole run, whose integrator configuration
-holds the settling runs) or one made by signoff sim.
-Each plot's title names the bench, corner and view that made it.
+holds the settling runs) or one made by signoff sim. The INL against OTA
+gain comes from doc/inl_gain.csv, which `make sweep` writes. Each plot's
+title names the bench, corner and view that made it.
 """
 
 import os
@@ -74,8 +75,93 @@ def settling_plot(run_root):
               "Integrator step of 0.2 V (integ_settle, slow, 1.08 V, extracted)")
 
 
+def read_table(path):
+    with open(path) as handle:
+        lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    header = lines[0].strip().split(",")
+    rows = [[float(value) for value in line.split(",")] for line in lines[1:]]
+    if not rows or any(len(row) != len(header) for row in rows):
+        raise SystemExit(f"plots.py: {path} is empty or garbled")
+    return {name: [row[k] for row in rows] for k, name in enumerate(header)}
+
+
+def transfer_plot(run_root):
+    path = find(run_root, "model", "tt", "ramp_trimmed_codes.txt")
+    levels, codes = [], []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            levels.append(float(words[0]))
+            codes.append(int(words[4]))
+    ideal = [min(max(int((512 * level / 0.4 + 512) // 1), 0), 1023) for level in levels]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), dpi=100, sharex=True)
+    top.plot([v * 1e3 for v in levels], codes, linewidth=0.7)
+    top.set_ylabel("CODE")
+    top.set_title("Transfer of a full-scale ramp, 16 steps per LSB, trimmed "
+                  "(model bench, tt, parameters from the extracted integrator)", fontsize=9)
+    bottom.plot([v * 1e3 for v in levels], [c - i for c, i in zip(codes, ideal)], linewidth=0.5)
+    bottom.set_xlabel("VINP - VINN (mV)")
+    bottom.set_ylabel("CODE - ideal (LSB)")
+    for axes in (top, bottom):
+        axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "transfer_tt.png"))
+
+
+def inl_plot(run_root):
+    table = read_table(find(run_root, "model", "tt", "inl.csv"))
+    figure, axes = plt.subplots(figsize=(7, 2.6), dpi=100)
+    axes.plot(table["code"], table["inl_untrimmed_lsb"], linewidth=0.5, label="before trim (T = 0)")
+    axes.plot(table["code"], table["inl_trimmed_lsb"], linewidth=0.5, label="after trim")
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL (LSB)")
+    axes.set_title("INL from the code transitions of a ramp (model bench, tt, "
+                   "parameters from the extracted integrator)", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "inl_tt.png"))
+
+
+def inl_gain_plot():
+    table = read_table(os.path.join(HERE, "inl_gain.csv"))
+    figure, axes = plt.subplots(figsize=(7, 2.6), dpi=100)
+    axes.plot(table["gain_db"], table["inl_untrimmed_lsb"], marker="o", label="before trim")
+    axes.plot(table["gain_db"], table["inl_trimmed_lsb"], marker="o", label="after trim")
+    axes.set_xlabel("OTA DC gain (dB)")
+    axes.set_ylabel("INL (LSB)")
+    axes.set_title("Model INL against a straight OTA curve of that gain "
+                   "(make sweep, tt parameters otherwise)", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "inl_gain.png"))
+
+
+def wake_plot(run_root):
+    path = find(run_root, "wake", "slow", "cm.txt", inside="release_a")
+    times, vcmo, vcmi, outp, outn = measure.read_columns(path, 5)
+    kept = [k for k, t in enumerate(times) if t <= 2.5e-6]
+    figure, axes = plt.subplots(figsize=(7, 2.6), dpi=100)
+    axes.plot([times[k] * 1e6 for k in kept], [vcmo[k] for k in kept], linewidth=0.7, label="VCMO")
+    axes.plot([times[k] * 1e6 for k in kept], [vcmi[k] for k in kept], linewidth=0.7, label="VCMI")
+    axes.plot([times[k] * 1e6 for k in kept], [(outp[k] + outn[k]) / 2 for k in kept], linewidth=0.7,
+              label="output common mode")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("V")
+    axes.set_title("Common modes after PD release A (wake, slow, extracted integrator)", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "wake_slow.png"))
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         raise SystemExit(__doc__)
     residue_plot(sys.argv[1])
     settling_plot(sys.argv[1])
+    transfer_plot(sys.argv[1])
+    inl_plot(sys.argv[1])
+    inl_gain_plot()
+    wake_plot(sys.argv[1])

@@ -116,6 +116,11 @@ module assira_sequencer #(
   // clock generator latches it in the opposite phase. Phase-2 levels change on
   // the rising edge and serve that cycle; phase-1 levels change on the falling
   // edge and serve phase 1 of the next cycle.
+  //
+  // C1 samples the input in every phase 1 while awake except the hold
+  // cycle's, also while waiting for START, and the reset discards that charge.
+  // The first sampling after power-down moves the bottom plates from VSSA and
+  // kicks VCMI, so it must happen during the wake-up count, not in cycle 1.
   always_ff @(posedge clk or negedge frame_clear_n) begin
     if (!frame_clear_n) begin
       rst  <= 1'b1;
@@ -136,7 +141,7 @@ module assira_sequencer #(
       zero <= 1'b0;
       strb <= 1'b0;
     end else begin
-      samp <= busy && (cycle <= 6'd31);
+      samp <= !(busy && (cycle == 6'd32));
       zero <= busy && (cycle == 6'd32);
       strb <= busy && (cycle >= 6'd1) && (cycle <= 6'd32);
     end

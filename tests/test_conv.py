@@ -64,7 +64,8 @@ def test_gather_fails_on_a_missing_sequence_or_span():
 
 
 def test_sequence_params_repeat_the_last_input():
-    assert conv.sequence_params((0.2, 0.39)) == {"vi1": 0.2, "vi2": 0.39, "vi3": 0.39, "frames": 2}
+    assert conv.sequence_params((0.2, 0.39)) == {"vi1": 0.2, "vi2": 0.39, "vi3": 0.39, "frames": 2,
+                                                 "trim": conv.TRIM}
     assert conv.sequence_params((-0.39, -0.2, 1e-05))["frames"] == 3
 
 

@@ -158,7 +158,7 @@ module logic_directed;
     check((t_ready - t_release) > 690 && (t_ready - t_release) <= 800, "READY 0.7 to 0.8 us after PD falls");
 
     // idle: the reset enable stays on every cycle
-    repeat (5) @(negedge clk) check(rst && !samp && !dac, "idle cycles keep the summing nodes reset");
+    repeat (5) @(negedge clk) check(rst && samp && !dac, "idle cycles keep the summing nodes reset and sample");
 
     // Known answer with T = 66: decisions 1 to 16 positive and 17 to 32 negative
     // give N = 16 and S = 256, so E1 = 66 * 256 / 8192 = 2.06 LSB; with R = 32
