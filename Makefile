@@ -71,7 +71,7 @@ signoff: cosim layout
 # Model
 # ------------------------------------------------------------------------------
 
-.PHONY: trim params sweep logic
+.PHONY: trim params sweep logic flow
 
 MODEL_CORNERS := tt slow fast
 PARAMS        := model/corners
@@ -102,6 +102,10 @@ params: cosim layout
 # The logic bench around the model and the reset test, in build/logic
 logic:
 	python3 benches/logic.py
+
+# The logic through the stock OpenROAD flow, with its figures
+flow:
+	python3 flow/run.py
 
 # The model's INL against OTA gain at tt, for the datasheet
 sweep:
