@@ -46,7 +46,7 @@ bench: cosim layout
 
 # Own tests, then the whole sign-off; its last line is the verdict.
 test: cosim layout
-	python3 -m pip install --no-cache-dir -q pytest
+	python3 -m pip install --no-cache-dir -q pytest numpy
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 

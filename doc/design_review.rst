@@ -23,8 +23,7 @@ will carry it. No limit of the specification was eased.
      - In phase 2 of the reset cycle the summing nodes are tied to VCMI and the
        two OTA outputs are shorted together (ph2_rst in the switches).
      - conv prints sum_cm_cycle1_v, the summing-node common mode at the start of
-       cycle 1; conv at the slow corner (row function); agreement at the slow
-       corner waits for the model (pending model_agreement).
+       cycle 1; conv at the slow corner (rows function and model_agreement).
    * - R2
      - A strobe on the rising clock edge could change D while phi2d still
        connects C1 to the DAC, or kick back into C2.
@@ -48,7 +47,9 @@ will carry it. No limit of the specification was eased.
      - T is the leak magnitude, round(2^17 C1/(C2 A)), and decision i is weighted
        by 32 - i in the RTL.
      - Directed logic test: N = 16, S = 256, T = 66 gives 510 (raw 512). The
-       logic bench around the model is pending (logic_bench).
+       logic bench around the model checks T = 0 and 1023 (row logic_bench),
+       and conv compares the model with the transistors at every corner (row
+       model_agreement).
    * - R5
      - With back-to-back conversions the next reset discharged C2 before the SAR
        had sampled.
@@ -69,7 +70,11 @@ will carry it. No limit of the specification was eased.
      - medium
      - The datapath keeps E1's fraction, divides out the gain term and rounds
        once (floor((1025 Den + 64 Q) / (2 Den)) in assira_correction).
-     - Model INL rows are pending (inl_trimmed, inl_untrimmed, model).
+     - The model bench's INL before and after the trim search at every corner
+       (rows inl_trimmed and inl_untrimmed), and its INL, missing codes and
+       backward steps against OTA gain (make sweep, in the datasheet). The
+       logic bench compares the RTL's codes over fine ramps with the formula
+       (row logic_bench).
    * - R8
      - READY after ten edges plus a synchroniser started the first conversion
        1.1 to 1.3 us after release.
@@ -96,7 +101,8 @@ will carry it. No limit of the specification was eased.
      - medium
      - N and S are copied into a result register at the end of cycle 33 and
        OVERRUN is raised if the next hold cycle comes first.
-     - Directed logic test with a late SAR_VALID; logic bench pending.
+     - Directed logic test with a late SAR_VALID; the logic bench's cases of a
+       late, early and missing SAR_VALID (row logic_bench).
    * - R12
      - Power-down was defined only for the analog part. Resetting the logic on PD
        loses a finished result; not resetting it lets an aborted frame issue a
@@ -251,3 +257,16 @@ will carry it. No limit of the specification was eased.
        644 ns, against a 500 ns row. The rows hold with the extra current.
      - bias_start at the slow corner with vdd=1.32 by signoff sim; the hand
        runs are listed in the bias block note.
+   * - R26
+     - The fast-corner codes read about 0.4% of gain high against full scale,
+       which the leak cannot give, since the full-scale codes are nearly free
+       of it.
+     - medium
+     - Found with the model's transfer deck: the phase-2 edge and the
+       top-plate switch's turn-off kick both C1 bottom plates while the top
+       plate is still connected, and the VRH PMOS holds its plate less firmly
+       than the VRL NMOS, so the plates are 0.3% short of VR at fast when the
+       top plate opens. The model takes the DAC gain from the transfer deck at
+       each corner.
+     - conv.model_diff_lsb at every corner (row model_agreement); the model
+       note, section 2.

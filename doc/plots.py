@@ -86,7 +86,7 @@ def read_table(path):
 
 
 def transfer_plot(run_root):
-    path = find(run_root, "model", "tt", "ramp_trimmed_codes.txt")
+    path = find(run_root, "model", "tt", "ramp_untrimmed_codes.txt")
     levels, codes = [], []
     with open(path) as handle:
         for line in handle:
@@ -97,8 +97,7 @@ def transfer_plot(run_root):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), dpi=100, sharex=True)
     top.plot([v * 1e3 for v in levels], codes, linewidth=0.7)
     top.set_ylabel("CODE")
-    top.set_title("Transfer of a full-scale ramp, 16 steps per LSB, trimmed "
-                  "(model bench, tt, parameters from the extracted integrator)", fontsize=9)
+    top.set_title("Full-scale ramp, 16 steps per LSB, T = 0 (model bench, tt, model view)", fontsize=9)
     bottom.plot([v * 1e3 for v in levels], [c - i for c, i in zip(codes, ideal)], linewidth=0.5)
     bottom.set_xlabel("VINP - VINN (mV)")
     bottom.set_ylabel("CODE - ideal (LSB)")
@@ -115,8 +114,7 @@ def inl_plot(run_root):
     axes.plot(table["code"], table["inl_trimmed_lsb"], linewidth=0.5, label="after trim")
     axes.set_xlabel("code")
     axes.set_ylabel("INL (LSB)")
-    axes.set_title("INL from the code transitions of a ramp (model bench, tt, "
-                   "parameters from the extracted integrator)", fontsize=9)
+    axes.set_title("INL of each code transition (model bench, tt, model view)", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

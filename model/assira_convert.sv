@@ -8,7 +8,11 @@
 // line), +inputs=FILE (one differential input in volts on each line), +trim=T
 // and +out=FILE. The inputs are converted back to back from one power-down
 // release, and each code is written with its input, N, S and R.
-module assira_convert;
+module assira_convert #(
+  parameter int M            = 32,
+  parameter int DAC_FREE     = 1,
+  parameter int RESIDUE_BITS = 6
+);
 
   localparam int POLY_ORDER = 5;
 
@@ -22,7 +26,7 @@ module assira_convert;
   logic [9:0] code;
   logic       code_valid, overrun, ready, busy;
 
-  assira_model dut (.*);
+  assira_model #(.M (M), .DAC_FREE (DAC_FREE), .RESIDUE_BITS (RESIDUE_BITS)) dut (.*);
 
   always #50 clk = ~clk;
 
@@ -100,7 +104,7 @@ module assira_convert;
   integer planned;
 
   always @(posedge clk) begin
-    if (busy && dut.logic_core.cycle == 6'd33 && inputs.size() > 0) begin
+    if (busy && dut.logic_core.cycle == M + 1 && inputs.size() > 0) begin
       vin = inputs.pop_front();
       pending.push_back(vin);
       if (inputs.size() == 0) start <= 1'b0;
@@ -147,9 +151,9 @@ module assira_convert;
     $finish;
   end
 
-  // A frame takes 34 cycles and its code follows within the next.
+  // A frame takes M + 2 cycles and its code follows within the next.
   initial begin
-    #(100.0 * 34 * 1.5 * 1024 * 64);
+    #(100.0 * (M + 2) * 1.5 * 1024 * 64);
     fail("the conversions did not end");
   end
 

@@ -5,8 +5,14 @@
 `timescale 1ns/1ps
 
 // The analog core in real numbers around the logic's own RTL, with the bench
-// SAR on the held residue.
-module assira_model (
+// SAR on the held residue. M, the cycles without DAC and the residue bits
+// are the logic's parameters, which the analog core follows through its
+// enables.
+module assira_model #(
+  parameter int M            = 32,
+  parameter int DAC_FREE     = 1,
+  parameter int RESIDUE_BITS = 6
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       pd,
@@ -24,20 +30,20 @@ module assira_model (
   logic       d;
   logic       samp, zero, rst, shrt, dac, strb, trk;
   logic       sar_valid;
-  logic [5:0] sar_code;
+  logic [RESIDUE_BITS-1:0] sar_code;
   real        vres;
 
   assira_analog analog (
     .clk, .pd, .vin, .samp, .zero, .rst, .shrt, .dac, .strb, .trk, .d, .vres
   );
 
-  assira_logic logic_core (
+  assira_logic #(.M (M), .DAC_FREE (DAC_FREE), .RESIDUE_BITS (RESIDUE_BITS)) logic_core (
     .clk, .rst_n, .pd, .start, .e1, .d, .sar_valid, .sar_code,
     .code, .code_valid, .overrun, .ready, .busy,
     .samp, .zero, .rst, .shrt, .dac, .strb, .trk
   );
 
-  assira_sar sar (
+  assira_sar #(.RESIDUE_BITS (RESIDUE_BITS)) sar (
     .clk, .rst_n, .track (trk), .vres, .span (analog.span), .sar_valid, .sar_code
   );
 

@@ -4,27 +4,32 @@
 
 `timescale 1ns/1ps
 
-// Stands in for the chip's 6-bit SAR as the transistor benches' quantizer
-// does: R = clamp(floor(32 vres / VR) + 32, 0, 63). It drops SAR_VALID when
-// tracking starts and returns the code a few cycles after tracking ends.
+// Stands in for the chip's SAR as the transistor benches' quantizer does:
+// R = clamp(floor(2^(b-1) vres / VR) + 2^(b-1), 0, 2^b - 1), for six bits
+// floor(32 vres / VR) + 32. It drops SAR_VALID when tracking starts and
+// returns the code a few cycles after tracking ends.
 module assira_sar #(
-  parameter int CYCLES = 4
+  parameter int CYCLES       = 4,
+  parameter int RESIDUE_BITS = 6
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       track,
-  input  real        vres,
-  input  real        span,
+  input  logic                    clk,
+  input  logic                    rst_n,
+  input  logic                    track,
+  input  real                     vres,
+  input  real                     span,
 
-  output logic       sar_valid,
-  output logic [5:0] sar_code
+  output logic                    sar_valid,
+  output logic [RESIDUE_BITS-1:0] sar_code
 );
 
-  function automatic logic [5:0] quantize(input real level, input real reference);
-    real steps = $floor(32.0 * level / reference) + 32.0;
-    if (steps < 0.0)  return 6'd0;
-    if (steps > 63.0) return 6'd63;
-    return 6'($rtoi(steps));
+  localparam real HALF = 2.0 ** (RESIDUE_BITS - 1);
+  localparam real TOP  = 2.0 ** RESIDUE_BITS - 1.0;
+
+  function automatic logic [RESIDUE_BITS-1:0] quantize(input real level, input real reference);
+    real steps = $floor(HALF * level / reference) + HALF;
+    if (steps < 0.0) return '0;
+    if (steps > TOP) return '1;
+    return RESIDUE_BITS'($rtoi(steps));
   endfunction
 
   logic       track_last;

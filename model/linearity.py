@@ -25,19 +25,29 @@ class LinearityError(Exception):
 # Output code
 # ------------------------------------------------------------------------------
 
-def output_codes(count, weighted, residue, trim):
+def output_codes(count, weighted, residue, trim, frame=(32, 1, 6)):
     """CODE = clamp(round(512 + (32 N + R - 544 - T S / 8192) / (1 - 16.5 T /
     131072)), 0, 1023), in the integers the datapath uses:
     floor((1025 Den + 64 Q) / (2 Den)) with Q = 8192 (32 N + R - 544) - T S and
-    Den = 262144 - 33 T; a negative numerator gives 0."""
+    Den = 262144 - 33 T; a negative numerator gives 0.
+
+    frame is (M, cycles without DAC, residue bits); for another frame the
+    constants follow as in the datapath (rtl/assira_correction.sv)."""
+    cycles, dac_free, bits = frame
+    shift = cycles.bit_length() - 1
+    if 1 << shift != cycles or 1024 % cycles or (1024 // cycles) % (1 << (bits - 1)):
+        raise LinearityError(f"no datapath for the frame {frame}")
+    lsb_count = 1024 // cycles
+    lsb_residue = lsb_count >> (bits - 1)
+    offset = lsb_count // 2 * (cycles - dac_free + 1) + lsb_residue * (1 << (bits - 1))
     count = numpy.asarray(count, dtype=numpy.int64)
     weighted = numpy.asarray(weighted, dtype=numpy.int64)
     residue = numpy.asarray(residue, dtype=numpy.int64)
     if not 0 <= trim <= 1023:
         raise LinearityError(f"trim {trim} outside 0 to 1023")
-    quotient = 8192 * (32 * count + residue - 544) - trim * weighted
-    denominator = 262144 - 33 * trim
-    numerator = 1025 * denominator + 64 * quotient
+    quotient = (1 << (8 + shift)) * (lsb_count * count + lsb_residue * residue - offset) - trim * weighted
+    denominator = (1 << 18) - (cycles + 1) * trim
+    numerator = 1025 * denominator + (1 << (11 - shift)) * quotient
     codes = numerator // (2 * denominator)
     codes = numpy.where(numerator < 0, 0, codes)
     return numpy.clip(codes, 0, CODES - 1)

@@ -36,7 +36,8 @@ import linearity  # noqa: E402
 import parameters  # noqa: E402
 
 FIVE = (-0.39, -0.2, 10e-6, 0.2, 0.39)
-SWEEP_GAINS_DB = (40, 45, 50, 55, 60, 65, 70)
+DEFAULT_FRAME = (32, 1, 6)
+SWEEP_GAINS_DB = (30, 35, 40, 45, 50, 55, 60, 65, 70)
 
 
 class ModelError(Exception):
@@ -47,21 +48,25 @@ class ModelError(Exception):
 # Icarus
 # ------------------------------------------------------------------------------
 
-def build(folder):
-    """The compiled model in folder."""
+def build(folder, frame=DEFAULT_FRAME):
+    """The compiled model in folder, for frame (M, cycles without DAC,
+    residue bits)."""
     sources = sorted(glob.glob(os.path.join(HERE, "*.sv"))) + sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
     target = os.path.join(folder, "assira_convert.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "assira_convert", "-o", target] + sources,
-                            capture_output=True, text=True)
+    settings = []
+    for name, value in zip(("M", "DAC_FREE", "RESIDUE_BITS"), frame):
+        settings += ["-P", f"assira_convert.{name}={value}"]
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "assira_convert"] + settings
+                            + ["-o", target] + sources, capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
         raise ModelError(f"iverilog: {result.stderr.strip() or result.returncode}")
     return target
 
 
-def convert(folder, params_path, inputs, trim, name="model"):
+def convert(folder, params_path, inputs, trim, name="model", frame=DEFAULT_FRAME):
     """Rows (vin, N, S, R, code) of the model's conversion of inputs."""
     folder = os.path.abspath(folder)
-    compiled = build(folder)
+    compiled = build(folder, frame)
     # the model reads a copy without comments
     clean_path = os.path.join(folder, f"{name}_params.txt")
     parameters.write(clean_path, parameters.read(params_path))
@@ -100,8 +105,9 @@ def ramp(span, steps_per_lsb=linearity.STEPS_PER_LSB_MIN):
 
 def linearity_figures(folder, params_path):
     """Untrimmed and trimmed INL of the model, with the trim, missing codes
-    and backward steps. The trimmed ramp is converted again through the RTL,
-    whose codes must equal the search's."""
+    and backward steps. Where the search picks a trim other than zero, the
+    ramp is converted again through the RTL at that trim, whose codes must
+    equal the search's."""
     span = parameters.read(params_path)["span"]
     levels = ramp(span)
     rows = numpy.array(convert(folder, params_path, levels, 0, "ramp_untrimmed"))
@@ -109,12 +115,14 @@ def linearity_figures(folder, params_path):
     if not numpy.array_equal(codes, linearity.output_codes(count, weighted, residue, 0)):
         raise ModelError("the RTL's raw codes differ from the output formula")
     trim, trimmed = linearity.trim_search(levels, count, weighted, residue, span)
-    rows_trimmed = numpy.array(convert(folder, params_path, levels, trim, "ramp_trimmed"))
-    if not numpy.array_equal(rows_trimmed[:, 1:4], rows[:, 1:4]):
-        raise ModelError("the trim changed N, S or R")
-    codes_trimmed = rows_trimmed[:, 4].astype(int)
-    if not numpy.array_equal(codes_trimmed, linearity.output_codes(count, weighted, residue, trim)):
-        raise ModelError("the RTL's trimmed codes differ from the output formula")
+    codes_trimmed = codes
+    if trim != 0:
+        rows_trimmed = numpy.array(convert(folder, params_path, levels, trim, "ramp_trimmed"))
+        if not numpy.array_equal(rows_trimmed[:, 1:4], rows[:, 1:4]):
+            raise ModelError("the trim changed N, S or R")
+        codes_trimmed = rows_trimmed[:, 4].astype(int)
+        if not numpy.array_equal(codes_trimmed, linearity.output_codes(count, weighted, residue, trim)):
+            raise ModelError("the RTL's trimmed codes differ from the output formula")
     return {"inl_untrimmed_lsb": linearity.max_inl(levels, codes, span),
             "inl_trimmed_lsb": linearity.max_inl(levels, codes_trimmed, span),
             "trim": trim,

@@ -4,24 +4,67 @@
 
 `timescale 1ns/1ps
 
-module assira_correction (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              take,
-  input  logic [5:0]        count,
-  input  logic signed [9:0] sum,
-  input  logic [5:0]        residue,
-  input  logic [9:0]        trim,
+module assira_correction #(
+  parameter int M            = 32,
+  parameter int DAC_FREE     = 1,
+  parameter int RESIDUE_BITS = 6,
+  parameter int COUNT_W      = 6,
+  parameter int SUM_W        = 10
+) (
+  input  logic                    clk,
+  input  logic                    rst_n,
+  input  logic                    take,
+  input  logic [COUNT_W-1:0]      count,
+  input  logic signed [SUM_W-1:0] sum,
+  input  logic [RESIDUE_BITS-1:0] residue,
+  input  logic [9:0]              trim,
 
-  output logic              idle,
-  output logic [9:0]        code,
-  output logic              code_valid
+  output logic                    idle,
+  output logic [9:0]              code,
+  output logic                    code_valid
 );
 
   // CODE = round(512 + (32 N + R - 544 - T S / 8192) / (1 - 16.5 T / 131072)),
   // kept exact as floor((1025 Den + 64 Q) / (2 Den)) with Q = 8192 (32 N + R - 544) - T S
   // and Den = 262144 - 33 T. T S takes ten shift-and-add steps and the quotient
   // eleven restoring-division steps.
+  //
+  // For M cycles (a power of two), K = M - DAC_FREE + 1 decisions and a
+  // residue of b bits, a count is 1024/M LSB, a residue step (1024/M)/2^(b-1)
+  // LSB, and CODE = round(512 + (raw - 512 - T S / (256 M)) / (1 - (M + 1) T / 2^18)),
+  // with raw - 512 = (1024/M) N + step R - (512/M) K - step 2^(b-1). The
+  // constants below give the line above for M = 32, one cycle without DAC
+  // and six bits.
+
+  // ---------------------------------------------------------------------------
+  // Frame constants
+  // ---------------------------------------------------------------------------
+
+  localparam int     M_LOG       = $clog2(M);
+  localparam int     LSB_COUNT   = 1024 / M;
+  localparam int     LSB_RESIDUE = LSB_COUNT / (2 ** (RESIDUE_BITS - 1));
+  localparam int     DECISIONS   = M - DAC_FREE + 1;
+  localparam int     OFFSET      = LSB_COUNT / 2 * DECISIONS + LSB_RESIDUE * 2 ** (RESIDUE_BITS - 1);
+  localparam int     SUM_MAX     = (M - DAC_FREE) * (M - DAC_FREE + 1) / 2;
+  localparam int     PRODUCT_W   = $clog2(1024 * SUM_MAX) + 1;
+  localparam int     COUNT_SHIFT = $clog2(LSB_COUNT);
+  localparam int     STEP_SHIFT  = $clog2(LSB_RESIDUE);
+  localparam longint BASE_MAX    = LSB_COUNT * DECISIONS + LSB_RESIDUE * (2 ** RESIDUE_BITS - 1) - OFFSET;
+  localparam longint NUM_MAX     = (64'd1 << (11 - M_LOG)) * ((BASE_MAX << (8 + M_LOG)) + 1023 * SUM_MAX)
+                                   + 1025 * (64'd1 << 18);
+
+  // The datapath's widths hold the default frame with room. Another frame
+  // must be a power of two of at most 1024 cycles with a whole number of LSB
+  // in each residue step, its terms must fit the same widths, and its frame
+  // must outlast the SAR and this datapath (about 30 cycles in all).
+  if (2 ** M_LOG != M || M > 1024 || LSB_RESIDUE < 1
+      || LSB_RESIDUE * 2 ** (RESIDUE_BITS - 1) != LSB_COUNT
+      || BASE_MAX >= 4096 || OFFSET >= 4096 || PRODUCT_W > 31
+      || NUM_MAX >= 64'd1 << 31) begin : unsupported_frame
+    $error("assira_correction: no datapath for this M, cycles without DAC and residue bits");
+  end
+
+
 
   // ---------------------------------------------------------------------------
   // State
@@ -32,8 +75,8 @@ module assira_correction (
   state_t             state;
   logic [3:0]         step;
   logic [9:0]         trim_held;
-  logic signed [19:0] product;
-  logic signed [19:0] addend;
+  logic signed [PRODUCT_W-1:0] product;
+  logic signed [PRODUCT_W-1:0] addend;
   logic signed [12:0] base;
   logic signed [31:0] remainder;
   logic [31:0]        divisor;
@@ -50,8 +93,8 @@ module assira_correction (
   logic signed [31:0] numerator;
   logic [31:0]        shifted_divisor;
 
-  assign denominator     = 19'd262144 - ({4'd0, trim_held, 5'd0} + {9'd0, trim_held});
-  assign numerator       = 32'sd64 * ((32'(base) <<< 13) - 32'(product))
+  assign denominator     = 19'd262144 - ((19'(trim_held) << M_LOG) + 19'(trim_held));
+  assign numerator       = (((32'(base) <<< (8 + M_LOG)) - 32'(product)) <<< (11 - M_LOG))
                          + 32'($signed({13'd0, denominator}) * 32'sd1025);
   assign shifted_divisor = divisor << step;
 
@@ -82,8 +125,8 @@ module assira_correction (
           step      <= '0;
           trim_held <= trim;
           product   <= '0;
-          addend    <= 20'(sum);
-          base      <= 13'sd32 * $signed({7'd0, count}) + $signed({7'd0, residue}) - 13'sd544;
+          addend    <= PRODUCT_W'(sum);
+          base      <= (13'(count) << COUNT_SHIFT) + (13'(residue) << STEP_SHIFT) - 13'(OFFSET);
         end
 
         MULTIPLY: begin

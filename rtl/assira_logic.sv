@@ -4,7 +4,11 @@
 
 `timescale 1ns/1ps
 
-module assira_logic (
+module assira_logic #(
+  parameter int M            = 32,
+  parameter int DAC_FREE     = 1,
+  parameter int RESIDUE_BITS = 6
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       pd,
@@ -12,7 +16,7 @@ module assira_logic (
   input  logic [9:0] e1,
   input  logic       d,
   input  logic       sar_valid,
-  input  logic [5:0] sar_code,
+  input  logic [RESIDUE_BITS-1:0] sar_code,
 
   output logic [9:0] code,
   output logic       code_valid,
@@ -29,33 +33,43 @@ module assira_logic (
   output logic       trk
 );
 
-  logic [5:0]        cycle;
-  logic [5:0]        count_next;
-  logic signed [9:0] sum_next;
-  logic              take;
-  logic [5:0]        count;
-  logic signed [9:0] sum;
-  logic [5:0]        residue;
-  logic              engine_idle;
+  localparam int CYCLE_W = $clog2(M + 2);
+  localparam int COUNT_W = $clog2(M - DAC_FREE + 2);
+  localparam int SUM_W   = $clog2((M - DAC_FREE) * (M - DAC_FREE + 1) / 2 + 1) + 1;
 
-  assira_sequencer sequencer (
+  logic [CYCLE_W-1:0]      cycle;
+  logic [COUNT_W-1:0]      count_next;
+  logic signed [SUM_W-1:0] sum_next;
+  logic                    take;
+  logic [COUNT_W-1:0]      count;
+  logic signed [SUM_W-1:0] sum;
+  logic [RESIDUE_BITS-1:0] residue;
+  logic                    engine_idle;
+
+  assira_sequencer #(.M (M), .DAC_FREE (DAC_FREE), .CYCLE_W (CYCLE_W)) sequencer (
     .clk, .rst_n, .pd, .start,
     .ready, .busy, .cycle,
     .samp, .zero, .rst, .shrt, .dac, .strb, .trk
   );
 
-  assira_accumulator accumulator (
+  assira_accumulator #(
+    .M (M), .DAC_FREE (DAC_FREE), .CYCLE_W (CYCLE_W), .COUNT_W (COUNT_W), .SUM_W (SUM_W)
+  ) accumulator (
     .clk, .rst_n, .d, .busy, .cycle,
     .count_next, .sum_next
   );
 
-  assira_result result (
+  assira_result #(
+    .M (M), .RESIDUE_BITS (RESIDUE_BITS), .CYCLE_W (CYCLE_W), .COUNT_W (COUNT_W), .SUM_W (SUM_W)
+  ) result (
     .clk, .rst_n, .busy, .cycle, .count_next, .sum_next,
     .sar_valid, .sar_code, .engine_idle,
     .take, .count, .sum, .residue, .overrun
   );
 
-  assira_correction correction (
+  assira_correction #(
+    .M (M), .DAC_FREE (DAC_FREE), .RESIDUE_BITS (RESIDUE_BITS), .COUNT_W (COUNT_W), .SUM_W (SUM_W)
+  ) correction (
     .clk, .rst_n, .take, .count, .sum, .residue, .trim (e1),
     .idle (engine_idle), .code, .code_valid
   );

@@ -4,22 +4,28 @@
 
 `timescale 1ns/1ps
 
-module assira_result (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              busy,
-  input  logic [5:0]        cycle,
-  input  logic [5:0]        count_next,
-  input  logic signed [9:0] sum_next,
-  input  logic              sar_valid,
-  input  logic [5:0]        sar_code,
-  input  logic              engine_idle,
+module assira_result #(
+  parameter int M            = 32,
+  parameter int RESIDUE_BITS = 6,
+  parameter int CYCLE_W      = 6,
+  parameter int COUNT_W      = 6,
+  parameter int SUM_W        = 10
+) (
+  input  logic                    clk,
+  input  logic                    rst_n,
+  input  logic                    busy,
+  input  logic [CYCLE_W-1:0]      cycle,
+  input  logic [COUNT_W-1:0]      count_next,
+  input  logic signed [SUM_W-1:0] sum_next,
+  input  logic                    sar_valid,
+  input  logic [RESIDUE_BITS-1:0] sar_code,
+  input  logic                    engine_idle,
 
-  output logic              take,
-  output logic [5:0]        count,
-  output logic signed [9:0] sum,
-  output logic [5:0]        residue,
-  output logic              overrun
+  output logic                    take,
+  output logic [COUNT_W-1:0]      count,
+  output logic signed [SUM_W-1:0] sum,
+  output logic [RESIDUE_BITS-1:0] residue,
+  output logic                    overrun
 );
 
   // ---------------------------------------------------------------------------
@@ -35,8 +41,8 @@ module assira_result (
   logic hold_begins;
   logic hold_ends;
 
-  assign hold_begins = busy && (cycle == 6'd32);
-  assign hold_ends   = busy && (cycle == 6'd33);
+  assign hold_begins = busy && (cycle == CYCLE_W'(M));
+  assign hold_ends   = busy && (cycle == CYCLE_W'(M + 1));
   assign take        = waiting && coded && engine_idle;
 
   always_ff @(posedge clk or negedge rst_n) begin

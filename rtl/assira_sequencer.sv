@@ -5,7 +5,10 @@
 `timescale 1ns/1ps
 
 module assira_sequencer #(
-  parameter int WAKE_CYCLES = 6
+  parameter int WAKE_CYCLES = 6,
+  parameter int M           = 32,
+  parameter int DAC_FREE    = 1,
+  parameter int CYCLE_W     = $clog2(M + 2)
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -14,7 +17,7 @@ module assira_sequencer #(
 
   output logic       ready,
   output logic       busy,
-  output logic [5:0] cycle,
+  output logic [CYCLE_W-1:0] cycle,
 
   output logic       samp,
   output logic       zero,
@@ -53,7 +56,7 @@ module assira_sequencer #(
   logic       begin_frame;
   logic       last_cycle;
 
-  assign last_cycle  = busy && (cycle == 6'd33);
+  assign last_cycle  = busy && (cycle == CYCLE_W'(M + 1));
   assign begin_frame = ready && (start || start_held) && (!busy || last_cycle);
 
   always_ff @(posedge clk or negedge frame_clear_n) begin
@@ -82,26 +85,26 @@ module assira_sequencer #(
   // ---------------------------------------------------------------------------
 
   logic       busy_next;
-  logic [5:0] cycle_next;
+  logic [CYCLE_W-1:0] cycle_next;
 
   always_comb begin
     busy_next  = busy;
     cycle_next = cycle;
     if (begin_frame) begin
       busy_next  = 1'b1;
-      cycle_next = 6'd0;
+      cycle_next = '0;
     end else if (last_cycle) begin
       busy_next  = 1'b0;
-      cycle_next = 6'd0;
+      cycle_next = '0;
     end else if (busy) begin
-      cycle_next = cycle + 6'd1;
+      cycle_next = cycle + 1'b1;
     end
   end
 
   always_ff @(posedge clk or negedge frame_clear_n) begin
     if (!frame_clear_n) begin
       busy  <= 1'b0;
-      cycle <= 6'd0;
+      cycle <= '0;
     end else begin
       busy  <= busy_next;
       cycle <= cycle_next;
@@ -128,10 +131,10 @@ module assira_sequencer #(
       dac  <= 1'b0;
       trk  <= 1'b0;
     end else begin
-      rst  <= !busy_next || (cycle_next == 6'd0);
-      shrt <= busy_next && (cycle_next == 6'd1);
-      dac  <= busy_next && (cycle_next >= 6'd2);
-      trk  <= busy_next && (cycle_next == 6'd33);
+      rst  <= !busy_next || (cycle_next == '0);
+      shrt <= busy_next && (cycle_next != '0) && (cycle_next <= CYCLE_W'(DAC_FREE));
+      dac  <= busy_next && (cycle_next >= CYCLE_W'(DAC_FREE + 1));
+      trk  <= busy_next && (cycle_next == CYCLE_W'(M + 1));
     end
   end
 
@@ -141,9 +144,9 @@ module assira_sequencer #(
       zero <= 1'b0;
       strb <= 1'b0;
     end else begin
-      samp <= !(busy && (cycle == 6'd32));
-      zero <= busy && (cycle == 6'd32);
-      strb <= busy && (cycle >= 6'd1) && (cycle <= 6'd32);
+      samp <= !(busy && (cycle == CYCLE_W'(M)));
+      zero <= busy && (cycle == CYCLE_W'(M));
+      strb <= busy && (cycle >= CYCLE_W'(DAC_FREE)) && (cycle <= CYCLE_W'(M));
     end
   end
 

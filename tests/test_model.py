@@ -324,6 +324,28 @@ def test_a_leaky_model_follows_the_recursion(tmp_path, icarus):
     assert rows[0][4] - ideal_code(rows[0][0]) >= 2
 
 
+@pytest.mark.parametrize("frame", [(64, 1, 5), (32, 2, 6)])
+def test_other_frames_give_the_ideal_codes(tmp_path, icarus, frame):
+    # M = 64 with a 5-bit residue, and two cycles without DAC
+    inputs = [-0.399, -0.39, -0.2003, 10e-6, 0.1234, 0.2003, 0.39, 0.3995]
+    path = tmp_path / "params.txt"
+    parameters.write(path, IDEAL)
+    rows = run.convert(str(tmp_path), str(path), inputs, 0, frame=frame)
+    assert [row[4] for row in rows] == [ideal_code(level) for level in inputs]
+    # the decisions number M - DAC_FREE + 1, so a full-scale input counts them all
+    assert rows[-1][1] == frame[0] - frame[1] + 1
+    codes = linearity.output_codes(*zip(*[row[1:4] for row in rows]), 517, frame=frame)
+    trimmed = run.convert(str(tmp_path), str(path), inputs, 517, frame=frame)
+    assert list(codes) == [row[4] for row in trimmed]
+
+
+def test_a_frame_without_a_datapath_is_refused(tmp_path, icarus):
+    with pytest.raises(run.ModelError):
+        run.build(str(tmp_path), frame=(48, 1, 6))
+    with pytest.raises(linearity.LinearityError):
+        linearity.output_codes([0], [0], [0], 0, frame=(48, 1, 6))
+
+
 def test_dac_gain_and_offset_move_the_codes(tmp_path, icarus):
     # a DAC 0.4% short reads the input 0.4% large: +0.39 V gives 1013, not 1011
     rows = model_codes(tmp_path, dict(IDEAL, gain_dac=0.996), [-0.39, 0.39])

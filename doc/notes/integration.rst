@@ -178,6 +178,22 @@ themselves; signoff drops that copy where the integrator is a cell. pd at
 the fast corner of the converter's configuration still reads 0.587309 uA,
 as in CI, and pd at cold_ss_bcs 0.125 uA (signoff sim, 2026-12-21).
 
+2.13 First sampling after power-down in cycle 1
+-----------------------------------------------
+
+The logic let C1 sample only in cycles 1 to 32, so the first sampling after
+power-down, which moves the C1 bottom plates from VSSA to the input and
+kicks VCMI, fell in cycle 1 of the first frame. The logic bench around the
+model checks every enable against the frame of the architecture and failed
+on cycle 0 and on idle cycles. The sequencer now lets C1 sample in every
+phase 1 while awake except the hold cycle's, and the reset discards that
+charge in phase 2, so the kick reaches VCMI during the wake-up count. In the
+clean-clone CI run of commit 8bf6f22 (2026-12-21), the first run with this
+logic, the conv codes at every corner equal those of commit c916415, the
+summing-node common mode at cycle 1 moved from -2.8 to -3.0 mV at tt and
+stayed at 0.1 and -3.6 mV at slow and fast, and the wake bench's first
+conversion at slow now equals the settled one (0 LSB, was 1 LSB).
+
 3. Simulation cost
 ==================
 
