@@ -19,9 +19,9 @@ all: cosim
 
 cosim: $(COSIM)
 
-$(COSIM): $(RTL) tb/assira_cosim.sv
+$(COSIM): $(RTL) tb/assira_cosim.sv model/assira_sar.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ tb/assira_cosim.sv $(RTL)
+	iverilog -g2012 -Wall -s assira_cosim -o $@ tb/assira_cosim.sv model/assira_sar.sv $(RTL)
 
 # ------------------------------------------------------------------------------
 # Benches

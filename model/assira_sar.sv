@@ -32,6 +32,31 @@ module assira_sar #(
     return RESIDUE_BITS'($rtoi(steps));
   endfunction
 
+  logic [RESIDUE_BITS-1:0] quantized;
+
+  always_comb quantized = quantize(vres, span);
+
+  assira_sar_handshake #(.CYCLES (CYCLES), .RESIDUE_BITS (RESIDUE_BITS)) handshake (
+    .clk, .rst_n, .track, .quantized, .sar_valid, .sar_code
+  );
+
+endmodule
+
+// The handshake alone, which the co-simulation of the transistor benches
+// shares with a quantizer of its own.
+module assira_sar_handshake #(
+  parameter int CYCLES       = 4,
+  parameter int RESIDUE_BITS = 6
+) (
+  input  logic                    clk,
+  input  logic                    rst_n,
+  input  logic                    track,
+  input  logic [RESIDUE_BITS-1:0] quantized,
+
+  output logic                    sar_valid,
+  output logic [RESIDUE_BITS-1:0] sar_code
+);
+
   logic       track_last;
   logic [3:0] wait_count;
 
@@ -51,7 +76,7 @@ module assira_sar #(
       end else if (wait_count == 4'd1) begin
         wait_count <= '0;
         sar_valid  <= 1'b1;
-        sar_code   <= quantize(vres, span);
+        sar_code   <= quantized;
       end else if (wait_count != 4'd0) begin
         wait_count <= wait_count - 4'd1;
       end

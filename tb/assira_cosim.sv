@@ -63,32 +63,6 @@ module assira_cosim (
 
   // Stands in for the chip's SAR: it drops SAR_VALID when tracking starts, and
   // returns the quantizer's code a few cycles after the sampling switch opens.
-  localparam int SAR_CYCLES = 4;
-
-  logic       track_last;
-  logic [3:0] sar_wait;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      track_last <= 1'b0;
-      sar_wait   <= '0;
-      sar_valid  <= 1'b0;
-      sar_code   <= '0;
-    end else begin
-      track_last <= track;
-      if (track) begin
-        sar_valid <= 1'b0;
-        sar_wait  <= '0;
-      end else if (track_last) begin
-        sar_wait  <= 4'(SAR_CYCLES);
-      end else if (sar_wait == 4'd1) begin
-        sar_wait  <= '0;
-        sar_valid <= 1'b1;
-        sar_code  <= quantized;
-      end else if (sar_wait != 4'd0) begin
-        sar_wait  <= sar_wait - 4'd1;
-      end
-    end
-  end
+  assira_sar_handshake sar (.clk, .rst_n, .track, .quantized, .sar_valid, .sar_code);
 
 endmodule
