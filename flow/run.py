@@ -84,7 +84,7 @@ def split_sections(text):
     name = None
     for line in text.splitlines():
         if line.startswith("[ERROR") or line.startswith("Error"):
-            raise FlowError(f"timing session failed: {line.strip()}")
+            raise FlowError(f"timing run failed: {line.strip()}")
         heading = re.fullmatch(r"== (\w+)\s*", line)
         if heading:
             name = heading.group(1)

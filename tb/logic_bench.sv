@@ -365,7 +365,7 @@ module logic_bench;
   // Stimulus helpers
   // ---------------------------------------------------------------------------
 
-  // Every helper returns 2 ns after a rising edge unless it says otherwise.
+  // Every task below returns 2 ns after a rising edge unless it says otherwise.
   task automatic next_edges(input integer count);
     repeat (count) @(posedge clk);
     #2;

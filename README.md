@@ -63,11 +63,11 @@ and 1.32 V.
 | Failed checks of the logic bench | logic.failures | 0 | RTL | 0 | | |
 | Outputs unknown after reset | logic.unknown_outputs | 0 | RTL | 0 | | |
 | Detailed-route violations | flow.route_violations | 0 | routed | 0 | | |
-| Setup / hold slack, slow Liberty, 5% derate | flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | ≥ 0 ns | routed | 8.75 / 0.35 | | |
-| Setup / hold slack, fast Liberty, 5% derate | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | ≥ 0 ns | routed | 9.47 / 0.12 | | |
+| Setup / hold slack, slow Liberty, 5% derate | flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | ≥ 0 ns | routed | 8.77 / 0.36 | | |
+| Setup / hold slack, fast Liberty, 5% derate | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | ≥ 0 ns | routed | 9.48 / 0.12 | | |
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-8bf6f22 on 2026-12-21 (`make test`, reports in build/signoff/assira,
+ae50e12 on 2026-12-21 (`make test`, reports in build/signoff/assira,
 build/signoff/integrator and build/signoff/crossings). Each is computed from
 what its bench wrote by benches/measure.py, or by the command benches
 benches/conv.py, wake.py, model.py, logic.py and flow/run.py. The settling
@@ -76,17 +76,17 @@ the others in signoff/assira.toml and signoff/crossings.toml. All three
 configurations ended with SIGNOFF PASS, and all four planted faults were
 caught. The conv codes, the model's codes beside them and the model's
 parameters are in the datasheet, section 5. The trim search chose T = 0 at
-every corner. The logic maps to 1,969 cells and 26,139 µm² in the stock
+every corner. The logic maps to 1,949 cells and 25,929 µm² in the stock
 flow, above the architecture's budget of 1,600 cells and 0.025 mm².
 
 Each block's shortest bench also ran once at five crossing corners, where
 transistors and passives sit at opposite ends (`make crossings`); every
 block worked and met its rows there (design notes, Crossings).
 
-The CI run took 28.7 minutes on 8 cores. Its CPU time, summed over all its
-runs, was 191 minutes: the user and system time of `.ci/run` and of every
-process that it started (11,372 s and 78 s), measured with `/usr/bin/time`
-around the whole run. On a 2-core machine the same work needs at least 96
+The CI run took 26.7 minutes on 8 cores. Its CPU time, summed over all its
+runs, was 182 minutes: the user and system time of `.ci/run` and of every
+process that it started (10,847 s and 72 s), measured with `/usr/bin/time`
+around the whole run. On a 2-core machine the same work needs at least 91
 minutes, within the 120-minute limit; that case was estimated from this sum
 and not run. The sum is above the architecture's aim of 150 minutes. The
 conv and wake benches are command benches that start their runs side by side
@@ -112,12 +112,14 @@ other runs) is listed in the following table.
 | logic | 1, once for all corners | 0.08 |
 | ota_loop | 1 | 0.1 at tt |
 | bias_start | 1 | 0.1 at tt |
-| whole CI run | every run of the three configurations and the faults, the tests and the builds | 191 in all |
+| whole CI run | every run of the three configurations and the faults, the tests and the builds | 182 in all |
 
 The CPU time of one run depends on what runs beside it: integ_settle at tt
 took 5.1 and 3.4 CPU minutes in two `signoff sim` runs of the same deck. The
-conv, model, logic and flow figures were measured on the benches of this
-commit, and the others in the same way earlier on 2026-12-21, on the same
+conv figure was measured with the model's block simulations but before the
+logic's sampling change, the flow figure before the frame parameters of the
+RTL, and the model and logic figures on the benches of this commit; the
+others were measured in the same way earlier on 2026-12-21, on the same
 circuits and benches. The whole-circuit benches stay above the
 architecture's budget of 10 CPU minutes for one bench at one corner; running
 their parts side by side is what keeps CI within its 30 minutes.

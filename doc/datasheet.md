@@ -212,17 +212,17 @@ one at a time, with a 5% derate.
 | Failed checks of the logic bench | logic.failures | 0 | 0 |
 | Outputs unknown after reset | logic.unknown_outputs | 0 | 0 |
 | Detailed-route violations | flow.route_violations | 0 | 0 |
-| Setup slack, slow Liberty | flow.setup_slack_slow_ns | ≥ 0 ns | 8.75 ns |
-| Hold slack, slow Liberty | flow.hold_slack_slow_ns | ≥ 0 ns | 0.35 ns |
-| Setup slack, fast Liberty | flow.setup_slack_fast_ns | ≥ 0 ns | 9.47 ns |
+| Setup slack, slow Liberty | flow.setup_slack_slow_ns | ≥ 0 ns | 8.77 ns |
+| Hold slack, slow Liberty | flow.hold_slack_slow_ns | ≥ 0 ns | 0.36 ns |
+| Setup slack, fast Liberty | flow.setup_slack_fast_ns | ≥ 0 ns | 9.48 ns |
 | Hold slack, fast Liberty | flow.hold_slack_fast_ns | ≥ 0 ns | 0.12 ns |
-| Mapped cells and area | flow.cells, flow.area_um2 | | 1,969 cells, 26,139 µm² |
+| Mapped cells and area | flow.cells, flow.area_um2 | | 1,949 cells, 25,929 µm² |
 
 The mapped logic is above the architecture's budget of 1,600 cells and
 0.025 mm². The routed block is 270 by 270 µm.
 
 Every figure of this section is from the run of `.ci/run` on a clean clone of
-commit 8bf6f22 on 2026-12-21 (reports in build/signoff/assira,
+commit ae50e12 on 2026-12-21 (reports in build/signoff/assira,
 build/signoff/integrator and build/signoff/crossings), each computed by
 benches/measure.py, benches/conv.py, benches/model.py, benches/logic.py or
 flow/run.py from what its bench wrote. The settling row is judged in
@@ -232,17 +232,20 @@ hot_ss_bcs in signoff/crossings.toml, and the others in signoff/assira.toml.
 ## 6 Trim procedure
 
 The trim code T on E1[9:0] is set once for each part by the tester. The
-tester converts a full-scale ramp with at least 16 steps per LSB, takes each
-code's transition level from the number of conversions below it, and fits a
-straight line through the levels. For each T from 0 to 1023 it forms the
-codes of the same conversions with the output formula of section 1, from the
-N, S and R that the part gave, and keeps the T with the least mean-square
-INL, the lowest on a tie. A T that lowers the worst INL but adds missing
-codes or backward steps can lose to a lower T. The trim does not change N, S
-or R, so one ramp serves every T.
+tester programs a candidate T, converts a full-scale ramp with at least 16
+steps per LSB, takes each code's transition level from the number of
+conversions below it, fits a straight line through the levels and forms the
+mean square of the INL. It keeps the T with the least mean square, the
+lowest on a tie. A T that lowers the worst INL but adds missing codes or
+backward steps can lose to a lower T.
 
-`make trim CORNER=tt` runs the same procedure on the model at a corner, after
-the model's block simulations, and prints T and the INL before and after.
+The model bench runs the same search over every T from 0 to 1023. The trim
+does not change N, S or R, so the model converts the ramp once and forms
+each T's codes with the output formula of section 1, exactly as the datapath
+computes them, and converts the ramp again through the RTL only where the
+search keeps a T other than zero. `make trim CORNER=tt` runs the model's
+block simulations and the search at a corner and prints T and the INL
+before and after.
 
 ## 7 Plots
 
