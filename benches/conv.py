@@ -99,9 +99,16 @@ def model_figures(blocks, values):
     for index, inputs in enumerate(SEQUENCES, 1):
         rows += run.convert(folder, os.path.join(folder, characterise.PARAMS), inputs, TRIM, f"sequence_{index}")
     figures = {f"model_code_{k}": code for k, (*_, code) in enumerate(rows, 1)}
-    figures["model_diff_lsb"] = max(abs(figures[f"model_code_{k}"] - values[f"code_{k}"])
-                                    for k in range(1, len(rows) + 1))
+    figures["model_diff_lsb"] = model_diff([code for *_, code in rows], values)
     return figures
+
+
+def model_diff(model_codes, values):
+    """The largest distance between the model's codes and the transistors'
+    codes code_1 to code_5 of values, whichever is the larger."""
+    if len(model_codes) != len(run.FIVE):
+        raise runs.BenchError(f"{len(model_codes)} model codes for {len(run.FIVE)} inputs")
+    return max(abs(code - measure.need(values, f"code_{k}")) for k, code in enumerate(model_codes, 1))
 
 
 def main():

@@ -51,9 +51,10 @@ def deck_text(root, folder, deck, params, title, harness=True):
     include = re.compile(r"^\.include\s+" + re.escape(HARNESS) + r"\s*$")
     if sum(bool(include.match(line)) for line in body) != (1 if harness else 0):
         raise BenchError(f"{deck} must include {HARNESS} {'once' if harness else 'nowhere'}")
-    with open(os.path.join(root, HARNESS)) as handle:
-        harness = handle.read()
-    body = [harness if include.match(line) else line for line in body]
+    if harness:
+        with open(os.path.join(root, HARNESS)) as handle:
+            harness_text = handle.read()
+        body = [harness_text if include.match(line) else line for line in body]
     text = "\n".join(body).replace("$ROOT", os.path.relpath(root, folder))
     values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
     lines = [title, f'.include "{header}"', f'.include "{netlist}"'] + ([f".param {values}"] if params else [])

@@ -78,3 +78,15 @@ def test_sequence_params_take_one_to_three_inputs():
 def test_plan_names_a_folder_for_each_sequence():
     assert [name for name, _, _ in conv.plan()] == ["sequence_1", "sequence_2", "sequence_3"]
     assert [params["frames"] for _, _, params in conv.plan()] == [1, 2, 2]
+
+
+def test_model_diff_takes_the_largest_distance_either_way():
+    values = {f"code_{k}": code for k, code in enumerate((11, 255, 510, 767, 1011), 1)}
+    assert conv.model_diff([11, 255, 510, 767, 1011], values) == 0
+    assert conv.model_diff([12, 255, 511, 770, 1011], values) == 3
+    assert conv.model_diff([11, 252, 510, 768, 1011], values) == 3
+    with pytest.raises(runs.BenchError):
+        conv.model_diff([11, 255, 510, 767], values)
+    del values["code_4"]
+    with pytest.raises(measure.MeasureError):
+        conv.model_diff([11, 255, 510, 767, 1011], values)

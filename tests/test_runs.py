@@ -59,6 +59,17 @@ def test_a_deck_without_the_harness_is_refused(signoff_env):
         runs.deck_text(str(signoff_env), str(signoff_env), "plain.spice", {}, "plain")
 
 
+def test_a_block_deck_goes_without_the_harness_and_its_params(signoff_env):
+    deck = signoff_env / "block.spice"
+    deck.write_text("block\nr1 a 0 1k\n.end\n")
+    text = runs.deck_text(str(signoff_env), str(signoff_env), "block.spice", {}, "block", harness=False)
+    assert text.split("\n")[:4] == ["block", '.include "/run/header.spice"', '.include "/run/cells.spice"',
+                                    "r1 a 0 1k"]
+    # a deck with the harness is refused where none is expected
+    with pytest.raises(runs.BenchError):
+        runs.deck_text(ROOT, str(signoff_env), os.path.join("benches", "conv.spice"), {}, "conv", harness=False)
+
+
 def test_main_prints_values_and_figures(monkeypatch, capsys):
     monkeypatch.setattr(runs, "run_side_by_side", lambda root, deck, plan: (["/run/a"], [LOG]))
     status = runs.main("bench.py", "deck.spice", lambda: [("a", "a", {})],
