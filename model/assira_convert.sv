@@ -128,6 +128,9 @@ module assira_convert #(
   initial begin
     string path;
 
+    // The analog model clears its curve at time 0, so its parameters are set
+    // after that and well before the first clock edge.
+    #1;
     if (!$value$plusargs("params=%s", path)) fail("no +params");
     read_params(path);
     if (!$value$plusargs("inputs=%s", path)) fail("no +inputs");
@@ -142,7 +145,7 @@ module assira_convert #(
 
     vin = inputs.pop_front();
     pending.push_back(vin);
-    #120 rst_n = 1'b1;
+    #119 rst_n = 1'b1;
     #80  pd    = 1'b0;
     start = 1'b1;
 
