@@ -17,8 +17,8 @@ Two benches in Icarus judge it (benches/logic.py). The logic bench
 ideal parameters and drives the SAR handshake itself. Its cases are listed
 in the following table, with the number of checks of each in a run of
 benches/logic.py on the RTL before the sampling change of 2.1 and the frame
-parameters of 2.3. The clean-clone CI runs of commits 8bf6f22 and ae50e12
-(2026-12-21) found no failure.
+parameters of 2.3. The clean-clone CI runs of commits 8bf6f22, ae50e12 and
+aa63dc2 (2026-12-21) found no failure.
 
 | Case | Checks | What it covers |
 |---|---|---|
@@ -89,7 +89,7 @@ low in idle cycles now requires it high.
 ---------------------
 
 The stock flow maps the logic to 1,949 cells and 25,929 µm² (clean-clone CI
-run of commit ae50e12, 2026-12-21), against the architecture's budget of
+run of commit aa63dc2, 2026-12-21), against the architecture's budget of
 1,600 cells and 0.025 mm². Its ABC area script adds about 124 buffers and maps to more
 inverters and two-input NAND gates than a plain mapping, which gave 1,625
 cells and 24,326 µm² with this Yosys. The flow's speed script gave 2,300 to

@@ -85,7 +85,7 @@ corner. The circuit keeps it, since the codes stay within the error budget.
 3. Agreement and linearity
 ==========================
 
-In the clean-clone CI run of commit ae50e12 (2026-12-21) the model's codes of
+In the clean-clone CI run of commit aa63dc2 (2026-12-21) the model's codes of
 the five function inputs, converted in the conv bench's three sequences with
 T = 13, were 11, 255, 511, 768 and 1012 at tt, 12, 255, 511, 767 and 1011 at
 slow and 10, 254, 511, 768 and 1012 at fast. The transistors gave 11, 255,

@@ -67,7 +67,7 @@ and 1.32 V.
 | Setup / hold slack, fast Liberty, 5% derate | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | ≥ 0 ns | routed | 9.48 / 0.12 | | |
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-ae50e12 on 2026-12-21 (`make test`, reports in build/signoff/assira,
+aa63dc2 on 2026-12-21 (`make test`, reports in build/signoff/assira,
 build/signoff/integrator and build/signoff/crossings). Each is computed from
 what its bench wrote by benches/measure.py, or by the command benches
 benches/conv.py, wake.py, model.py, logic.py and flow/run.py. The settling
@@ -83,13 +83,16 @@ Each block's shortest bench also ran once at five crossing corners, where
 transistors and passives sit at opposite ends (`make crossings`); every
 block worked and met its rows there (design notes, Crossings).
 
-The CI run took 26.7 minutes on 8 cores. Its CPU time, summed over all its
-runs, was 182 minutes: the user and system time of `.ci/run` and of every
-process that it started (10,847 s and 72 s), measured with `/usr/bin/time`
-around the whole run. On a 2-core machine the same work needs at least 91
-minutes, within the 120-minute limit; that case was estimated from this sum
-and not run. The sum is above the architecture's aim of 150 minutes. The
-conv and wake benches are command benches that start their runs side by side
+The CI run took 18.0 minutes on 8 cores. Its CPU time, summed over all its
+runs, was 120 minutes: the user and system time of `.ci/run` and of every
+process that it started (7,172 s and 51 s), measured with `/usr/bin/time`
+around the whole run, with nothing else started on the machine. The same
+work, as the clean-clone CI run of commit ae50e12, took 26.7 minutes and 182
+CPU minutes while processes of an interrupted run may still have been
+running beside it; the CPU time of a run grows with the machine's load. On a
+2-core machine the work needs at least 60 minutes (91 at the higher sum),
+within the 120-minute limit; that case was estimated from these sums and not
+run. The conv and wake benches are command benches that start their runs side by side
 (conv three and the model's two block simulations, wake two), and `make
 signoff` runs the three configurations side by side, the drawn core's on two
 cores and the crossings' on one. The CPU time of each bench at one corner
@@ -112,7 +115,7 @@ other runs) is listed in the following table.
 | logic | 1, once for all corners | 0.08 |
 | ota_loop | 1 | 0.1 at tt |
 | bias_start | 1 | 0.1 at tt |
-| whole CI run | every run of the three configurations and the faults, the tests and the builds | 182 in all |
+| whole CI run | every run of the three configurations and the faults, the tests and the builds | 120 in all |
 
 The CPU time of one run depends on what runs beside it: integ_settle at tt
 took 5.1 and 3.4 CPU minutes in two `signoff sim` runs of the same deck. The

@@ -222,7 +222,7 @@ The mapped logic is above the architecture's budget of 1,600 cells and
 0.025 mm². The routed block is 270 by 270 µm.
 
 Every figure of this section is from the run of `.ci/run` on a clean clone of
-commit ae50e12 on 2026-12-21 (reports in build/signoff/assira,
+commit aa63dc2 on 2026-12-21 (reports in build/signoff/assira,
 build/signoff/integrator and build/signoff/crossings), each computed by
 benches/measure.py, benches/conv.py, benches/model.py, benches/logic.py or
 flow/run.py from what its bench wrote. The settling row is judged in
