@@ -38,14 +38,24 @@ cvrl vrl 0 20p
 * logic waits for START.
 vclk clk_src 0 pulse(0 {vdd} 0 0.3n 0.3n 49.7n 100n)
 rclk clk_src clk 100
-vpd   pd   0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
-vrst  rst  0 pwl(0 {vdd} 1100.4n {vdd} 1100.5n 0)
-vshrt shrt 0 pwl(0 0 1100.4n 0 1100.5n {vdd} 1200.4n {vdd} 1200.5n 0)
-vdac  dac  0 pwl(0 0 1200.4n 0 1200.5n {vdd})
-vsamp samp 0 pwl(0 0 350.4n 0 350.5n {vdd})
-vstrb strb 0 pwl(0 0 1150.4n 0 1150.5n {vdd})
-vzero zero 0 0
-vtrk  trk  0 0
+vpd   pd_src   0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
+vrst  rst_src  0 pwl(0 {vdd} 1100.4n {vdd} 1100.5n 0)
+vshrt shrt_src 0 pwl(0 0 1100.4n 0 1100.5n {vdd} 1200.4n {vdd} 1200.5n 0)
+vdac  dac_src  0 pwl(0 0 1200.4n 0 1200.5n {vdd})
+vsamp samp_src 0 pwl(0 0 350.4n 0 350.5n {vdd})
+vstrb strb_src 0 pwl(0 0 1150.4n 0 1150.5n {vdd})
+vzero zero_src 0 0
+vtrk  trk_src  0 0
+
+* output resistance of a register's output stage, as in integ_settle
+rpd   pd_src   pd   300
+rrst  rst_src  rst  300
+rshrt shrt_src shrt 300
+rdac  dac_src  dac  300
+rsamp samp_src samp 300
+rstrb strb_src strb 300
+rzero zero_src zero 300
+rtrk  trk_src  trk  300
 
 * ------------------------------------------------------------------------------
 * Inputs and decisions
@@ -88,6 +98,9 @@ bdec dec 0 v = time < 1203n ? 0 : time < 1303n ? {dec(2)} : time < 1403n ? {dec(
 + : time < 2403n ? {dec(13)} : time < 2503n ? {dec(14)} : time < 2603n ? {dec(15)} : {dec(16)}
 bd  d_src  0 v = v(dec) > 0 ? {vdd} : 0
 bdb db_src 0 v = v(dec) < 0 ? {vdd} : 0
+* The latch's outputs: 300 ohm of output stage into the wire loads of the
+* macro (d also runs to the logic). The edge of some 6 ns is over long
+* before phase 2 uses D.
 rd  d_src  d  300
 rdb db_src db 300
 cd  d  0 20f
@@ -103,16 +116,16 @@ xclk  clk pd samp zero rst shrt dac strb trk ph1 ph2 ph1d_samp ph1d_zero
 xint  vinp vinn vrh vrl vcmi vcmo vbp vbpc vbn vbnc outp outn d db
 +     ph1 ph2 ph1d_samp ph1d_zero ph2_rst ph2d_shrt ph2d_dac pd vdda 0 integrator
 xcmp  outp outn strobe pd q qb vdda 0 comparator
-cq  q  0 20f
+cq  q  0 20f                                        $ the wire loads of d and db
 cqb qb 0 12f
 
 * the SAR's sampling capacitors, switched off outside the hold cycle
-XMTP  outp 0 heldp 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XMTPP outp vdda heldp vdda sg13_lv_pmos w=8u l=0.13u ng=4
-XMTN  outn 0 heldn 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XMTNP outn vdda heldn vdda sg13_lv_pmos w=8u l=0.13u ng=4
-XCSP  heldp 0 cap_cmim w=18.25u l=18.25u
-XCSN  heldn 0 cap_cmim w=18.25u l=18.25u
+XMTP  outp 0 heldp 0 sg13_lv_nmos w=4u l=0.13u ng=2          $ the harness's track switch, off
+XMTPP outp vdda heldp vdda sg13_lv_pmos w=8u l=0.13u ng=4    $ as XMTP
+XMTN  outn 0 heldn 0 sg13_lv_nmos w=4u l=0.13u ng=2          $ as XMTP
+XMTNP outn vdda heldn vdda sg13_lv_pmos w=8u l=0.13u ng=4    $ as XMTP
+XCSP  heldp 0 cap_cmim w=18.25u l=18.25u                     $ 0.5 pF
+XCSN  heldn 0 cap_cmim w=18.25u l=18.25u                     $ 0.5 pF
 
 * one capacitor unit of C1 and C2 on a 0.5 V/us ramp, for its value here
 vunit unit 0 pwl(0 0 2000n 1)

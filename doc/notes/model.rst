@@ -71,8 +71,8 @@ The fast-corner codes read about 0.4% of gain high against full scale, a
 figure that the leak cannot give. The transfer fit gave gin/gdac = 1.0036 at
 fast, 1.0020 at tt and 0.9998 at slow (hand runs of the transfer deck on the
 clean-clone CI netlists of commit c916415, 2026-12-21), so the DAC delivers
-less charge than the input. A run that saved the bottom plates showed why
-(fast, cycle 2, D = +1). The bottom plates settle to VRH and VRL within 1 mV
+less charge than the input. A hand run of the transfer deck that saved the
+bottom plates showed why (fast, cycle 2, D = +1, same netlists and day). The bottom plates settle to VRH and VRL within 1 mV
 by 20 ns into phase 2. The falling edge of phase 2 and then the turn-off of
 the top-plate switch kick both bottom plates down while the top plate is
 still connected. The P side, held by the VRH PMOS at a gate drive of 0.52 V,
@@ -137,13 +137,15 @@ signal. By then the edge has already kicked the summing nodes by up to 1 mV,
 and the polynomial through those points had a slope of 50 dB at tt where
 ota_dc reads 74 dB. Reading 0.5 ns before the clock edge that ends the phase
 gave 73.9 dB at tt, 75.9 dB at slow and 71.5 dB at fast, with 0.2 uV rms
-about the polynomial.
+about the polynomial (hand runs of the transfer deck on the CI netlists of
+commit c916415, 2026-12-21; the CI run of commit aa63dc2 read 73.9, 75.8 and
+71.5 dB).
 
 5.2 Inputs that change every cycle
 ----------------------------------
 
 A frame with a new input in every cycle left charge-balance errors of up to
-9 mV a cycle. The bottom plates couple to the summing node through 4.4 fF of
+9 mV a cycle (hand run of the transfer deck at tt, 2026-12-21). The bottom plates couple to the summing node through 4.4 fF of
 wiring (Cc), which is always connected, so a change of input between two
 phases 1 moves the island's charge. In a frame with a constant input the
 coupling cancels over each cycle, apart from the DAC level of the last
@@ -155,4 +157,15 @@ to 0.05 to 0.5 mV at the output.
 
 Automatic functions and a fixed count of Newton steps took 2.4 s for 200
 conversions. Static functions that stop when the step falls below 1 pV took
-0.65 s.
+0.65 s (the ideal model in Icarus on this machine, 2026-12-21).
+
+5.4 Parameters set in a race at time 0
+--------------------------------------
+
+The model's driver set the corner's parameters in an initial block at time
+0, while the analog model cleared its polynomial in its own initial block at
+the same time, in an order that the language leaves open. Icarus ran the
+clearing first, so the codes were right, but another simulator or build
+could have dropped the curve. The driver now sets the parameters 1 ns after
+time 0, before any clock edge; the five codes at every corner were unchanged
+(make five).
