@@ -16,7 +16,7 @@ Two benches in Icarus judge it (benches/logic.py). The logic bench
 (tb/logic_bench.sv) runs the RTL around the real-number analog model with
 ideal parameters and drives the SAR handshake itself. Its cases are listed
 in the following table, with the number of checks of each in the
-clean-clone CI run of commit aa63dc2 (2026-12-21, logic_bench.log in the
+clean-clone CI run of commit 61d68e4 (2026-12-21, logic_bench.log in the
 logic bench's run folder), which found no failure.
 
 | Case | Checks | What it covers |
@@ -56,7 +56,7 @@ in the following table.
 | the kit's typical, slow and fast Liberty in place of the platform's copies | the flow repairs against the views that the figures are taken with |
 | clock-tree clusters of 8, buffer distance 100 µm | the kit's Liberty limits fanout to 8 on clock nets too |
 | timing repair after the clock tree, with the constraints read again | port budgets count from the built tree |
-| hold margin 0.1 ns | 0.12 ns of hold slack remains at the fast corner timed alone (CI run of aa63dc2) |
+| hold margin 0.1 ns | 0.12 ns of hold slack remains at the fast corner timed alone (CI run of 61d68e4) |
 | tracks on a 0.48 by 0.42 µm grid, layer adjustment 0.3 | the grid of the cells' pins |
 | fill cells without decap cells | decap cells break rule M1.b |
 | router seed 1, at most 2 cores | repeatable figures and a small CPU cost |
@@ -88,7 +88,7 @@ low in idle cycles now requires it high.
 ---------------------
 
 The stock flow maps the logic to 1,949 cells and 25,929 µm² (clean-clone CI
-run of commit aa63dc2, 2026-12-21), against the architecture's budget of
+run of commit 61d68e4, 2026-12-21), against the architecture's budget of
 1,600 cells and 0.025 mm². Its ABC area script adds about 124 buffers and maps to more
 inverters and two-input NAND gates than a plain mapping, which gave 1,625
 cells and 24,326 µm² with this Yosys. The flow's speed script gave 2,300 to

@@ -85,7 +85,7 @@ corner. The circuit keeps it, since the codes stay within the error budget.
 3. Agreement and linearity
 ==========================
 
-In the clean-clone CI run of commit aa63dc2 (2026-12-21) the model's codes of
+In the clean-clone CI run of commit 61d68e4 (2026-12-21) the model's codes of
 the five function inputs, converted in the conv bench's three sequences with
 T = 13, were 11, 255, 511, 768 and 1012 at tt, 12, 255, 511, 767 and 1011 at
 slow and 10, 254, 511, 768 and 1012 at fast. The transistors gave 11, 255,
@@ -99,8 +99,8 @@ at every corner, which leaves the INL before and after trim equal.
 | Corner | OTA gain at zero output in the integrator | INL | Missing codes | Backward steps |
 |---|---|---|---|---|
 | tt | 73.9 dB | 0.36 LSB | 0 | 0 |
-| slow | 75.8 dB | 0.30 LSB | 0 | 0 |
-| fast | 71.5 dB | 0.39 LSB | 0 | 0 |
+| slow | 75.8 dB | 0.29 LSB | 0 | 0 |
+| fast | 71.5 dB | 0.42 LSB | 0 | 0 |
 
 At these gains the leak's nonlinear part is a small fraction of an LSB. The
 correction can move a code only by whole LSBs, and any T above zero adds more
@@ -138,7 +138,7 @@ and the polynomial through those points had a slope of 50 dB at tt where
 ota_dc reads 74 dB. Reading 0.5 ns before the clock edge that ends the phase
 gave 73.9 dB at tt, 75.9 dB at slow and 71.5 dB at fast, with 0.2 uV rms
 about the polynomial (hand runs of the transfer deck on the CI netlists of
-commit c916415, 2026-12-21; the CI run of commit aa63dc2 read 73.9, 75.8 and
+commit c916415, 2026-12-21; the CI run of commit 61d68e4 read 73.9, 75.8 and
 71.5 dB).
 
 5.2 Inputs that change every cycle

@@ -57,8 +57,8 @@ and 1.32 V.
 | Mid-rail switch on-resistance (own row) | switch_ron.ron_max_kohm | ≤ 5 kΩ | schematic | 0.55 | 1.10 | 0.41 |
 | OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.4 at hot_ss_bcs | | |
 | Model against transistors, five DC inputs | conv.model_diff_lsb | ≤ 1 LSB | model | 1 | 1 | 0 |
-| INL after trim | model.inl_trimmed_lsb | ≤ 1 LSB, stretch 0.5 | model | 0.36 | 0.30 | 0.39 |
-| INL before trim (stretch, reported) | model.inl_untrimmed_lsb | | model | 0.36 | 0.30 | 0.39 |
+| INL after trim | model.inl_trimmed_lsb | ≤ 1 LSB, stretch 0.5 | model | 0.36 | 0.29 | 0.42 |
+| INL before trim (stretch, reported) | model.inl_untrimmed_lsb | | model | 0.36 | 0.29 | 0.42 |
 | Trim found by the tester trim | model.trim | | model | 0 | 0 | 0 |
 | Failed checks of the logic bench | logic.failures | 0 | RTL | 0 | | |
 | Outputs unknown after reset | logic.unknown_outputs | 0 | RTL | 0 | | |
@@ -67,7 +67,7 @@ and 1.32 V.
 | Setup / hold slack, fast Liberty, 5% derate | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | ≥ 0 ns | routed | 9.48 / 0.12 | | |
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-aa63dc2 on 2026-12-21 (`make test`, reports in build/signoff/assira,
+61d68e4 on 2026-12-21 (`make test`, reports in build/signoff/assira,
 build/signoff/integrator and build/signoff/crossings). Each is computed from
 what its bench wrote by benches/measure.py, or by the command benches
 benches/conv.py, wake.py, model.py, logic.py and flow/run.py. The settling
@@ -83,14 +83,14 @@ Each block's shortest bench also ran once at five crossing corners, where
 transistors and passives sit at opposite ends (`make crossings`); every
 block worked and met its rows there (design notes, Crossings).
 
-The CI run took 18.0 minutes on 8 cores. Its CPU time, summed over all its
-runs, was 120 minutes: the user and system time of `.ci/run` and of every
-process that it started (7,172 s and 51 s), measured with `/usr/bin/time`
+The CI run took 17.3 minutes on 8 cores. Its CPU time, summed over all its
+runs, was 115 minutes: the user and system time of `.ci/run` and of every
+process that it started (6,848 s and 46 s), measured with `/usr/bin/time`
 around the whole run, with nothing else started on the machine. The same
 work, as the clean-clone CI run of commit ae50e12, took 26.7 minutes and 182
 CPU minutes while processes of an interrupted run may still have been
 running beside it; the CPU time of a run grows with the machine's load. On a
-2-core machine the work needs at least 60 minutes (91 at the higher sum),
+2-core machine the work needs at least 58 minutes (91 at the higher sum),
 within the 120-minute limit; that case was estimated from these sums and not
 run. The conv and wake benches are command benches that start their runs side by side
 (conv three and the model's two block simulations, wake two), and `make
@@ -115,7 +115,7 @@ other runs) is listed in the following table.
 | logic | 1, once for all corners | 0.08 |
 | ota_loop | 1 | 0.1 at tt |
 | bias_start | 1 | 0.1 at tt |
-| whole CI run | every run of the three configurations and the faults, the tests and the builds | 120 in all |
+| whole CI run | every run of the three configurations and the faults, the tests and the builds | 115 in all |
 
 The CPU time of one run depends on what runs beside it: integ_settle at tt
 took 5.1 and 3.4 CPU minutes in two `signoff sim` runs of the same deck. The

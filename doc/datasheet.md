@@ -100,7 +100,7 @@ PD clears READY and ends a running frame at once, without a code. READY rises
 0.7 to 0.8 µs after PD falls, whatever the phase of the release against CLK,
 and a START that is high then begins the reset cycle on the next rising edge,
 by 0.9 µs (logic bench, 104 releases across a clock period, 700.01 to
-799.99 ns and at most 899.99 ns, CI run of commit aa63dc2).
+799.99 ns and at most 899.99 ns, CI run of commit 61d68e4).
 A START at any time after PD falls and before READY is held until READY,
 including one inside the synchroniser's first two clock edges. A START during
 cycles 0 to 32 of a frame is ignored.
@@ -186,16 +186,16 @@ rounding.
 | Characteristic | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | Model against transistors, five DC inputs | conv.model_diff_lsb | ≤ 1 LSB | 1 | 1 | 0 |
-| INL after trim | model.inl_trimmed_lsb | ≤ 1 LSB, stretch 0.5 LSB | 0.36 | 0.30 | 0.39 |
-| INL before trim | model.inl_untrimmed_lsb | reported | 0.36 | 0.30 | 0.39 |
+| INL after trim | model.inl_trimmed_lsb | ≤ 1 LSB, stretch 0.5 LSB | 0.36 | 0.29 | 0.42 |
+| INL before trim | model.inl_untrimmed_lsb | reported | 0.36 | 0.29 | 0.42 |
 | Trim code found by the tester trim | model.trim | | 0 | 0 | 0 |
 | Missing codes and backward steps after trim | model.missing_codes_trimmed, model.backward_steps_trimmed | | 0, 0 | 0, 0 | 0, 0 |
 | OTA gain at zero output, in the integrator | model.gain_zero_db | | 73.9 dB | 75.8 dB | 71.5 dB |
-| Input and DAC gain, against C1 | model.gain_in, model.gain_dac | | 0.9996, 0.9975 | 0.9988, 0.9986 | 1.0005, 0.9969 |
-| Integrator offset, input-referred | model.offset_in_mv | | -0.28 mV | -0.28 mV | -0.28 mV |
+| Input and DAC gain, against C1 | model.gain_in, model.gain_dac | | 0.9996, 0.9974 | 0.9988, 0.9986 | 1.0006, 0.9970 |
+| Integrator offset, input-referred | model.offset_in_mv | | -0.28 mV | -0.29 mV | -0.29 mV |
 
 The DAC gain below the input gain at tt and fast is a conversion gain of
-+0.2% and +0.36%. The phase-2 edge and the top-plate switch's turn-off kick
++0.22% and +0.35%. The phase-2 edge and the top-plate switch's turn-off kick
 both C1 bottom plates while the top plate is still connected, and the VRH
 PMOS holds its plate less firmly than the VRL NMOS, so the plates are up to
 0.35% short of VR when the top plate opens (model note, section 2). The model
@@ -224,7 +224,7 @@ The mapped logic is above the architecture's budget of 1,600 cells and
 0.025 mm². The routed block is 270 by 270 µm.
 
 Every figure of this section is from the run of `.ci/run` on a clean clone of
-commit aa63dc2 on 2026-12-21 (reports in build/signoff/assira,
+commit 61d68e4 on 2026-12-21 (reports in build/signoff/assira,
 build/signoff/integrator and build/signoff/crossings), each computed by
 benches/measure.py, benches/conv.py, benches/model.py, benches/logic.py or
 flow/run.py from what its bench wrote. The settling row is judged in
@@ -275,14 +275,14 @@ below about 40 dB, where it also adds missing codes and backward steps.
 
 | OTA gain | T found | INL before trim | INL after trim | Missing codes before / after | Backward steps after |
 |---|---|---|---|---|---|
-| 30 dB | 941 | 4.29 LSB | 3.01 LSB | 47 / 86 | 39 |
-| 35 dB | 908 | 2.57 LSB | 1.39 LSB | 8 / 52 | 72 |
+| 30 dB | 941 | 4.28 LSB | 3.01 LSB | 47 / 87 | 41 |
+| 35 dB | 908 | 2.57 LSB | 1.39 LSB | 8 / 51 | 69 |
 | 40 dB | 0 | 1.60 LSB | 1.60 LSB | 2 / 2 | 0 |
-| 45 dB | 0 | 1.02 LSB | 1.02 LSB | 0 / 0 | 0 |
+| 45 dB | 0 | 1.07 LSB | 1.07 LSB | 0 / 0 | 0 |
 | 50 dB | 0 | 0.72 LSB | 0.72 LSB | 0 / 0 | 0 |
-| 55 dB | 0 | 0.54 LSB | 0.54 LSB | 0 / 0 | 0 |
+| 55 dB | 0 | 0.58 LSB | 0.58 LSB | 0 / 0 | 0 |
 | 60 dB | 0 | 0.48 LSB | 0.48 LSB | 0 / 0 | 0 |
-| 65 dB | 0 | 0.38 LSB | 0.38 LSB | 0 / 0 | 0 |
+| 65 dB | 0 | 0.43 LSB | 0.43 LSB | 0 / 0 | 0 |
 | 70 dB | 0 | 0.39 LSB | 0.39 LSB | 0 / 0 | 0 |
 
 The integrator output over the five conversions of the conv bench at tt, in
