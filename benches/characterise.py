@@ -31,8 +31,9 @@ def start(root):
 
 
 def finish(started):
-    """The corner's parameters, also written to PARAMS in the run folder, and
-    the rms residue of the transfer fit in volts."""
+    """The corner's parameters, also written to PARAMS in the run folder, the
+    rms residue of the transfer fit in volts, and the transfer deck's values
+    of each cycle."""
     folders, logs = runs.finish(started)
     values = measure.read_values(logs[0])
     span = measure.need(values, "span_v")
@@ -47,4 +48,4 @@ def finish(started):
                   offset_in=fit["offset_in"], offset_cmp=offset)
     params.update({f"curve{k}": float(value) for k, value in enumerate(curve)})
     parameters.write(os.path.join(os.environ["SIGNOFF_DIR"], PARAMS), params)
-    return params, fit["fit_rms_v"]
+    return params, fit["fit_rms_v"], cycles

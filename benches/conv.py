@@ -93,7 +93,7 @@ def model_figures(blocks, values):
     """The model's codes of the five inputs, converted in the same sequences
     from a power-down release, and their largest distance from the
     transistors' codes."""
-    params, _ = characterise.finish(blocks)
+    characterise.finish(blocks)
     folder = os.environ["SIGNOFF_DIR"]
     rows = []
     for index, inputs in enumerate(SEQUENCES, 1):

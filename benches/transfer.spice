@@ -32,19 +32,25 @@ cvrl vrl 0 20p
 * ------------------------------------------------------------------------------
 
 * Reset cycle 0 at 1.0 us as in the conversion bench, cycle 1 transfers with
-* D = 0, cycles 2 to 16 with the D below. Enables change 0.4 ns after their
-* clock edge, as the logic's registers and bridges set them. C1 samples in
-* every phase 1 from the end of the synchroniser's clearing, as while the
-* logic waits for START.
+* D = 0, cycles 2 to 18 and 29 to 31 with the D below. Cycles 19 to 28 and 32
+* to 41 are held: C1 samples a differential zero in phase 1 and its bottom
+* plates are shorted in phase 2, so the output moves only by what the
+* integrator loses in a cycle. Phase-2 enables change 0.4 ns after the rising
+* clock edge and phase-1 enables 0.4 ns after the falling edge, as the logic's
+* registers and bridges set them. C1 samples in every other phase 1 from the
+* end of the synchroniser's clearing, as while the logic waits for START.
 vclk clk_src 0 pulse(0 {vdd} 0 0.3n 0.3n 49.7n 100n)
 rclk clk_src clk 100
 vpd   pd_src   0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
 vrst  rst_src  0 pwl(0 {vdd} 1100.4n {vdd} 1100.5n 0)
-vshrt shrt_src 0 pwl(0 0 1100.4n 0 1100.5n {vdd} 1200.4n {vdd} 1200.5n 0)
-vdac  dac_src  0 pwl(0 0 1200.4n 0 1200.5n {vdd})
-vsamp samp_src 0 pwl(0 0 350.4n 0 350.5n {vdd})
+vshrt shrt_src 0 pwl(0 0 1100.4n 0 1100.5n {vdd} 1200.4n {vdd} 1200.5n 0 2900.4n 0 2900.5n {vdd}
++                    3900.4n {vdd} 3900.5n 0 4200.4n 0 4200.5n {vdd})
+vdac  dac_src  0 pwl(0 0 1200.4n 0 1200.5n {vdd} 2900.4n {vdd} 2900.5n 0 3900.4n 0 3900.5n {vdd}
++                    4200.4n {vdd} 4200.5n 0)
+vsamp samp_src 0 pwl(0 0 350.4n 0 350.5n {vdd} 2850.4n {vdd} 2850.5n 0 3850.4n 0 3850.5n {vdd}
++                    4150.4n {vdd} 4150.5n 0)
+vzero zero_src 0 pwl(0 0 2850.4n 0 2850.5n {vdd} 3850.4n {vdd} 3850.5n 0 4150.4n 0 4150.5n {vdd})
 vstrb strb_src 0 pwl(0 0 1150.4n 0 1150.5n {vdd})
-vzero zero_src 0 0
 vtrk  trk_src  0 0
 
 * output resistance of a register's output stage, as in integ_settle
@@ -67,14 +73,17 @@ rtrk  trk_src  trk  300
 *   X  0.975  0.5  -0.5  -0.975  0  0.975  0.975  0.975  -0.975  -0.5  0.5  0  -0.5  -0.975  -0.5  -0.975
 *   D  0      1    1     -1      1  -1     1      -1     1       -1    1    -1 -1    1       -1    1
 * The output then visits -VR, 0, +VR and the half-scale points, and each sign
-* of X meets each sign of D.
+* of X meets each sign of D. Cycles 17 and 18 (X = 0.75, D = -1) take it from
+* -VR to +0.75 VR, where it is held, and cycles 29 to 31 (X = 0, D = 1) to
+* -0.75 VR, where it is held again. X and D are zero in the held cycles.
 .param span = {vrh - vrl}
 .func xin(k) {k == 1 ? 0.975 : k == 2 ? 0.5 : k == 3 ? -0.5 : k == 4 ? -0.975 : k == 5 ? 0
 + : k == 6 ? 0.975 : k == 7 ? 0.975 : k == 8 ? 0.975 : k == 9 ? -0.975 : k == 10 ? -0.5
-+ : k == 11 ? 0.5 : k == 12 ? 0 : k == 13 ? -0.5 : k == 14 ? -0.975 : k == 15 ? -0.5 : -0.975}
++ : k == 11 ? 0.5 : k == 12 ? 0 : k == 13 ? -0.5 : k == 14 ? -0.975 : k == 15 ? -0.5
++ : k == 16 ? -0.975 : k <= 18 ? 0.75 : 0}
 .func dec(k) {k == 2 ? 1 : k == 3 ? 1 : k == 4 ? -1 : k == 5 ? 1 : k == 6 ? -1 : k == 7 ? 1
 + : k == 8 ? -1 : k == 9 ? 1 : k == 10 ? -1 : k == 11 ? 1 : k == 12 ? -1 : k == 13 ? -1
-+ : k == 14 ? 1 : k == 15 ? -1 : 1}
++ : k == 14 ? 1 : k == 15 ? -1 : k == 16 ? 1 : k <= 18 ? -1 : k >= 29 && k <= 31 ? 1 : 0}
 
 * differential input on the input common mode, each level from 70 ns into the
 * cycle before
@@ -83,7 +92,8 @@ bvind vind 0 v = {span} * (time < 1170n ? {xin(1)}
 + : time < 1570n ? {xin(5)} : time < 1670n ? {xin(6)} : time < 1770n ? {xin(7)}
 + : time < 1870n ? {xin(8)} : time < 1970n ? {xin(9)} : time < 2070n ? {xin(10)}
 + : time < 2170n ? {xin(11)} : time < 2270n ? {xin(12)} : time < 2370n ? {xin(13)}
-+ : time < 2470n ? {xin(14)} : time < 2570n ? {xin(15)} : {xin(16)})
++ : time < 2470n ? {xin(14)} : time < 2570n ? {xin(15)} : time < 2670n ? {xin(16)}
++ : time < 2870n ? {xin(17)} : {xin(19)})
 bvinp vinp_src 0 v = {vcm} + v(vind)/2
 bvinn vinn_src 0 v = {vcm} - v(vind)/2
 rvinp vinp_src vinp 500
@@ -95,7 +105,9 @@ bdec dec 0 v = time < 1203n ? 0 : time < 1303n ? {dec(2)} : time < 1403n ? {dec(
 + : time < 1503n ? {dec(4)} : time < 1603n ? {dec(5)} : time < 1703n ? {dec(6)}
 + : time < 1803n ? {dec(7)} : time < 1903n ? {dec(8)} : time < 2003n ? {dec(9)}
 + : time < 2103n ? {dec(10)} : time < 2203n ? {dec(11)} : time < 2303n ? {dec(12)}
-+ : time < 2403n ? {dec(13)} : time < 2503n ? {dec(14)} : time < 2603n ? {dec(15)} : {dec(16)}
++ : time < 2403n ? {dec(13)} : time < 2503n ? {dec(14)} : time < 2603n ? {dec(15)}
++ : time < 2703n ? {dec(16)} : time < 2903n ? {dec(17)} : time < 3903n ? {dec(19)}
++ : time < 4203n ? {dec(29)} : {dec(32)}
 bd  d_src  0 v = v(dec) > 0 ? {vdd} : 0
 bdb db_src 0 v = v(dec) < 0 ? {vdd} : 0
 * The latch's outputs: 300 ohm of output stage into the wire loads of the
@@ -144,7 +156,7 @@ rhalf2 vhalf 0 1meg
 .control
 save v(outp) v(outn) v(xint.sump) v(xint.sumn) v(vhalf) v(vind) v(dec)
 + v(vrh) v(vrl) i(vunit)
-tran 0.5n 2760n 0 1n uic
+tran 0.5n 5260n 0 1n uic
 let vod = v(outp) - v(outn)
 let vsd = v(xint.sump) - v(xint.sumn)
 let span = v(vrh) - v(vrl)
@@ -154,14 +166,14 @@ meas tran unit_a avg i(vunit) from=500n to=1500n
 let unit_f = -unit_a/5e5
 echo "unit_f = $&unit_f"
 let k = 1
-while k <= 17
+while k <= 42
   let t1 = 1049.5e-9 + 100e-9*k
   let t2 = t1 + 50e-9
   meas tran vo1 find vod at=$&t1
   meas tran vs1 find vsd at=$&t1
   echo "vo1_$&k = $&vo1"
   echo "vs1_$&k = $&vs1"
-  if k <= 16
+  if k <= 41
     meas tran vo2 find vod at=$&t2
     meas tran vs2 find vsd at=$&t2
     let t3 = t1 - 29.5e-9

@@ -59,6 +59,48 @@ module assira_analog #(
 
   initial for (int k = 0; k <= POLY_ORDER; k++) curve[k] = 0.0;
 
+  // A parameter file holds a name and a value on each line, every parameter
+  // once. The curve is cleared at time 0, so call this after it.
+  task automatic load(input string path);
+    integer        file, count;
+    reg [8*32-1:0] name;
+    real           value;
+    integer        seen = 0;
+
+    file = $fopen(path, "r");
+    if (file == 0) refuse({"cannot open ", path});
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%s %f\n", name, value);
+      if (count != 2) refuse({"unreadable line in ", path});
+      seen++;
+      case (name)
+        "c1":         c1         = value;
+        "c2":         c2         = value;
+        "cs":         cs         = value;
+        "cc":         cc         = value;
+        "span":       span       = value;
+        "gain_in":    gain_in    = value;
+        "gain_dac":   gain_dac   = value;
+        "offset_in":  offset_in  = value;
+        "offset_cmp": offset_cmp = value;
+        "curve0":     curve[0]   = value;
+        "curve1":     curve[1]   = value;
+        "curve2":     curve[2]   = value;
+        "curve3":     curve[3]   = value;
+        "curve4":     curve[4]   = value;
+        "curve5":     curve[5]   = value;
+        default:      refuse({"unknown parameter in ", path});
+      endcase
+    end
+    $fclose(file);
+    if (seen != 15) refuse({"not every parameter is given in ", path});
+  endtask
+
+  task automatic refuse(input string why);
+    $display("assira_analog: %s", why);
+    $fatal(1);
+  endtask
+
   // ---------------------------------------------------------------------------
   // OTA transfer curve and the island equation
   // ---------------------------------------------------------------------------

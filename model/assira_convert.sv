@@ -43,41 +43,6 @@ module assira_convert #(
     $fatal(1);
   endtask
 
-  task automatic read_params(input string path);
-    integer        file, count, order;
-    reg [8*32-1:0] name;
-    real           value;
-    integer        seen = 0;
-
-    file = $fopen(path, "r");
-    if (file == 0) fail({"cannot open ", path});
-    while (!$feof(file)) begin
-      count = $fscanf(file, "%s %f\n", name, value);
-      if (count != 2) fail({"unreadable line in ", path});
-      seen++;
-      case (name)
-        "c1":         dut.analog.c1         = value;
-        "c2":         dut.analog.c2         = value;
-        "cs":         dut.analog.cs         = value;
-        "cc":         dut.analog.cc         = value;
-        "span":       dut.analog.span       = value;
-        "gain_in":    dut.analog.gain_in    = value;
-        "gain_dac":   dut.analog.gain_dac   = value;
-        "offset_in":  dut.analog.offset_in  = value;
-        "offset_cmp": dut.analog.offset_cmp = value;
-        "curve0":     dut.analog.curve[0]   = value;
-        "curve1":     dut.analog.curve[1]   = value;
-        "curve2":     dut.analog.curve[2]   = value;
-        "curve3":     dut.analog.curve[3]   = value;
-        "curve4":     dut.analog.curve[4]   = value;
-        "curve5":     dut.analog.curve[5]   = value;
-        default:      fail({"unknown parameter in ", path});
-      endcase
-    end
-    $fclose(file);
-    if (seen != 15) fail({"not every parameter is given in ", path});
-  endtask
-
   task automatic read_inputs(input string path);
     integer file, count;
     real    value;
@@ -132,7 +97,7 @@ module assira_convert #(
     // after that and well before the first clock edge.
     #1;
     if (!$value$plusargs("params=%s", path)) fail("no +params");
-    read_params(path);
+    dut.analog.load(path);
     if (!$value$plusargs("inputs=%s", path)) fail("no +inputs");
     read_inputs(path);
     planned = inputs.size();

@@ -24,7 +24,8 @@ import re
 import numpy
 
 POLY_ORDER = 5
-CYCLES = 16
+CYCLES = 41
+HELD_CYCLES_MIN = 5
 UNIT_W_UM = 8.0
 UNIT_L_UM = 8.0
 NAMES = ("c1", "c2", "cs", "cc", "span", "gain_in", "gain_dac", "offset_in", "offset_cmp") + tuple(
@@ -163,6 +164,39 @@ def transfer_fit(cycles, caps, span, coefficients):
         raise ParameterError(f"gains {gain_in:.4f} and {gain_dac:.4f} are not near 1")
     return {"gain_in": gain_in, "gain_dac": gain_dac, "offset_in": offset_in,
             "fit_rms_v": float(numpy.sqrt(numpy.mean(residue ** 2)))}
+
+
+# ------------------------------------------------------------------------------
+# Held cycles
+# ------------------------------------------------------------------------------
+
+def held_drift(cycles, least=HELD_CYCLES_MIN):
+    """(level, drift) of each run of at least least held cycles, in order: the
+    mean output at the end of their phases 2 and its least-squares slope in
+    volts a cycle. A held cycle samples zero and transfers without DAC."""
+    vo2 = numpy.asarray(cycles["vo2"], dtype=float)
+    held = (numpy.abs(numpy.asarray(cycles["vin"], dtype=float)) < 1e-9) & (numpy.asarray(cycles["d"]) == 0)
+    runs, start = [], None
+    for k, flag in enumerate(list(held) + [False]):
+        if flag and start is None:
+            start = k
+        elif not flag and start is not None:
+            if k - start >= least:
+                levels = vo2[start:k]
+                runs.append((float(numpy.mean(levels)),
+                             float(numpy.polyfit(numpy.arange(k - start), levels, 1)[0])))
+            start = None
+    if not runs:
+        raise ParameterError(f"no run of {least} or more held cycles")
+    return runs
+
+
+def drift_error(measured, modelled):
+    """The largest distance between two lists of held-cycle drifts, run by
+    run, in volts a cycle."""
+    if len(measured) != len(modelled):
+        raise ParameterError(f"{len(measured)} held runs against {len(modelled)}")
+    return max(abs(a - b) for (_, a), (_, b) in zip(measured, modelled))
 
 
 # ------------------------------------------------------------------------------

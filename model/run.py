@@ -24,6 +24,7 @@ import concurrent.futures
 import glob
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -40,6 +41,10 @@ DEFAULT_FRAME = (32, 1, 6)
 SWEEP_GAINS_DB = (30, 35, 40, 45, 50, 55, 60, 65, 70)
 
 
+# what the model's modules print before they stop
+REFUSAL = re.compile(r"^assira_(analog|convert|transfer):", re.M)
+
+
 class ModelError(Exception):
     pass
 
@@ -48,15 +53,16 @@ class ModelError(Exception):
 # Icarus
 # ------------------------------------------------------------------------------
 
-def build(folder, frame=DEFAULT_FRAME):
+def build(folder, frame=DEFAULT_FRAME, top="assira_convert"):
     """The compiled model in folder, for frame (M, cycles without DAC,
-    residue bits)."""
+    residue bits), with assira_convert or assira_transfer as its top."""
     sources = sorted(glob.glob(os.path.join(HERE, "*.sv"))) + sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
-    target = os.path.join(folder, "assira_convert.vvp")
+    target = os.path.join(folder, f"{top}.vvp")
     settings = []
-    for name, value in zip(("M", "DAC_FREE", "RESIDUE_BITS"), frame):
-        settings += ["-P", f"assira_convert.{name}={value}"]
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "assira_convert"] + settings
+    if top == "assira_convert":
+        for name, value in zip(("M", "DAC_FREE", "RESIDUE_BITS"), frame):
+            settings += ["-P", f"{top}.{name}={value}"]
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top] + settings
                             + ["-o", target] + sources, capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
         raise ModelError(f"iverilog: {result.stderr.strip() or result.returncode}")
@@ -76,7 +82,7 @@ def convert(folder, params_path, inputs, trim, name="model", frame=DEFAULT_FRAME
         handle.writelines(f"{level:.9g}\n" for level in inputs)
     result = subprocess.run(["vvp", "-n", compiled, f"+params={clean_path}", f"+inputs={inputs_path}",
                              f"+trim={trim}", f"+out={out_path}"], capture_output=True, text=True, cwd=folder)
-    if result.returncode != 0 or "assira_convert:" in result.stdout:
+    if result.returncode != 0 or REFUSAL.search(result.stdout):
         raise ModelError(f"vvp: {result.stdout.strip()} {result.stderr.strip()}")
     rows = []
     with open(out_path) as handle:
@@ -91,6 +97,38 @@ def convert(folder, params_path, inputs, trim, name="model", frame=DEFAULT_FRAME
         if abs(level - planned) > 1e-12 + 1e-8 * abs(planned):
             raise ModelError(f"a code of {level} V came where {planned} V was planned")
     return rows
+
+
+def transfer_outputs(folder, params_path, cycles, name="transfer"):
+    """The analog model's outputs at the end of each phase 1 and phase 2,
+    as arrays vo1 and vo2, through the inputs cycles["vin"] and decisions
+    cycles["d"] of the transfer deck."""
+    folder = os.path.abspath(folder)
+    compiled = build(folder, top="assira_transfer")
+    clean_path = os.path.join(folder, f"{name}_params.txt")
+    parameters.write(clean_path, parameters.read(params_path))
+    sequence_path = os.path.join(folder, f"{name}_sequence.txt")
+    with open(sequence_path, "w") as handle:
+        handle.writelines(f"{level:.9g} {int(decision)}\n" for level, decision in zip(cycles["vin"], cycles["d"]))
+    out_path = os.path.join(folder, f"{name}_outputs.txt")
+    result = subprocess.run(["vvp", "-n", compiled, f"+params={clean_path}", f"+sequence={sequence_path}",
+                             f"+out={out_path}"], capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0 or REFUSAL.search(result.stdout):
+        raise ModelError(f"vvp: {result.stdout.strip()} {result.stderr.strip()}")
+    rows = []
+    with open(out_path) as handle:
+        for line in handle:
+            words = line.split()
+            try:
+                if len(words) != 3 or int(words[0]) != len(rows) + 1:
+                    raise ValueError
+                rows.append((float(words[1]), float(words[2])))
+            except ValueError:
+                raise ModelError(f"unreadable line in {out_path}: {line.strip()}") from None
+    if len(rows) != len(cycles["vin"]):
+        raise ModelError(f"{len(rows)} cycles written for {len(cycles['vin'])}")
+    vo1, vo2 = (numpy.array(column) for column in zip(*rows))
+    return vo1, vo2
 
 
 # ------------------------------------------------------------------------------

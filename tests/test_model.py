@@ -217,8 +217,10 @@ def synthetic_cycles(caps, gains, curve):
     """The transfer deck's values for a circuit that follows the model's
     equations exactly, with the deck's inputs and decisions."""
     c1, c2, cs, cc = caps["c1"], caps["c2"], caps["cs"], caps["cc"]
-    xs = [0.975, 0.5, -0.5, -0.975, 0, 0.975, 0.975, 0.975, -0.975, -0.5, 0.5, 0, -0.5, -0.975, -0.5, -0.975]
-    ds = [0, 1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1, -1, 1, -1, 1]
+    xs = ([0.975, 0.5, -0.5, -0.975, 0, 0.975, 0.975, 0.975, -0.975, -0.5, 0.5, 0, -0.5, -0.975, -0.5, -0.975]
+          + [0.75] * 2 + [0] * 23)
+    ds = [0, 1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1, -1, 1, -1, 1] + [-1] * 2 + [0] * 10 + [1] * 3 + [0] * 10
+    last = parameters.CYCLES
 
     def settle(ctotal, charge):
         return float(numpy.real([r for r in numpy.roots(list(reversed(
@@ -226,11 +228,11 @@ def synthetic_cycles(caps, gains, curve):
             if abs(r.imag) < 1e-12 and abs(r) < 1][0]))
 
     values, island = {}, 0.0
-    for k in range(1, 18):
-        vin = SPAN * xs[min(k, 16) - 1]
+    for k in range(1, last + 2):
+        vin = SPAN * xs[min(k, last) - 1]
         vo1 = settle(c2 + cs + cc, island + cc * vin)
         values[f"vo1_{k}"], values[f"vs1_{k}"] = vo1, parameters.curve_value(curve, vo1)
-        if k == 17:
+        if k == last + 1:
             break
         vd = SPAN * ds[k - 1]
         charge = island - c1 * (gains["gain_in"] * vin + gains["offset_in"])
@@ -264,7 +266,7 @@ def test_transfer_fit_recovers_known_gains_and_offset():
 def test_transfer_values_must_be_whole():
     caps = {"c1": 0.41e-12, "c2": 0.83e-12, "cs": 60e-15, "cc": 4e-15}
     values = synthetic_cycles(caps, {"gain_in": 1, "gain_dac": 1, "offset_in": 0}, [0, -1e-3, 0, 0, 0, 0])
-    del values["vs1_17"]
+    del values[f"vs1_{parameters.CYCLES + 1}"]
     with pytest.raises(parameters.ParameterError):
         parameters.cycle_values(values)
     values = synthetic_cycles(caps, {"gain_in": 1, "gain_dac": 1, "offset_in": 0}, [0, -1e-3, 0, 0, 0, 0])
@@ -276,6 +278,44 @@ def test_transfer_values_must_be_whole():
     with pytest.raises(parameters.ParameterError):
         parameters.curve_fit([-0.3, -0.2, -0.1, 0, 0.1, 0.2, 0.3, 0.35],
                              [3e-4 * v for v in (-0.3, -0.2, -0.1, 0, 0.1, 0.2, 0.3, 0.35)])
+
+
+def held_cycles(levels_and_drifts, length=10):
+    """Cycles of the transfer deck's shape: a DAC transfer, then a held run
+    at each level with its drift in volts a cycle."""
+    vo2, vin, d = [0.1], [0.3], [-1]
+    for level, drift in levels_and_drifts:
+        vo2 += [level + drift * (k - (length - 1) / 2) for k in range(length)]
+        vin += [0.0] * length
+        d += [0] * length
+        vo2, vin, d = vo2 + [0.0], vin + [0.0], d + [1]
+    return {"vo2": numpy.array(vo2), "vin": numpy.array(vin), "d": numpy.array(d)}
+
+
+@pytest.mark.parametrize("first, second", [(-0.8e-3, 0.35e-3), (0.35e-3, -0.8e-3)])
+def test_held_drift_known_answers(first, second):
+    runs = parameters.held_drift(held_cycles([(0.29, first), (-0.30, second)]))
+    assert [level for level, _ in runs] == pytest.approx([0.29, -0.30], abs=1e-12)
+    assert [drift for _, drift in runs] == pytest.approx([first, second], abs=1e-12)
+    # the larger distance is kept, whichever run it is in
+    modelled = [(0.29, first + 0.05e-3), (-0.30, second - 0.2e-3)]
+    assert parameters.drift_error(runs, modelled) == pytest.approx(0.2e-3, abs=1e-12)
+    assert parameters.drift_error(runs[::-1], modelled[::-1]) == pytest.approx(0.2e-3, abs=1e-12)
+
+
+def test_held_drift_needs_held_runs():
+    # too short a run, and a run broken by a cycle with an input and one with
+    # the DAC
+    cycles = held_cycles([(0.29, -0.8e-3)], length=4)
+    with pytest.raises(parameters.ParameterError):
+        parameters.held_drift(cycles)
+    cycles = held_cycles([(0.29, -0.8e-3)])
+    cycles["vin"][4] = 0.1
+    cycles["d"][8] = 1
+    with pytest.raises(parameters.ParameterError):
+        parameters.held_drift(cycles)
+    with pytest.raises(parameters.ParameterError):
+        parameters.drift_error([(0.29, -0.8e-3)], [(0.29, -0.8e-3), (-0.3, 0.4e-3)])
 
 
 def test_parameter_files_must_be_complete(tmp_path):
@@ -355,6 +395,27 @@ def test_dac_gain_and_offset_move_the_codes(tmp_path, icarus):
     assert rows[0][4] == 513
 
 
+def test_held_cycles_of_the_analog_model(tmp_path, icarus):
+    # a straight OTA curve of 60 dB leaks C1 / (C2 A) = 5e-4 a cycle, so a
+    # held output of +0.3 V falls by 0.15 mV a cycle and one of -0.3 V rises
+    path = tmp_path / "params.txt"
+    parameters.write(path, dict(IDEAL, curve1=-1e-3))
+    cycles = {"vin": numpy.array([0.3] + [0.0] * 10 + [0.0] * 3 + [0.0] * 10),
+              "d": numpy.array([0] + [0] * 10 + [1] * 3 + [0] * 10)}
+    vo1, vo2 = run.transfer_outputs(str(tmp_path), str(path), cycles)
+    assert vo1[0] == pytest.approx(0.0, abs=1e-12)
+    assert vo2[0] == pytest.approx(0.15 / (1 + 1.5e-3), rel=1e-6)
+    runs = parameters.held_drift(dict(cycles, vo2=vo2))
+    assert runs[0][1] == pytest.approx(-5e-4 * runs[0][0], rel=0.01)
+    assert runs[1][1] == pytest.approx(-5e-4 * runs[1][0], rel=0.01)
+    assert runs[1][0] < -0.4
+
+    # a decision outside -1 to 1 is refused
+    cycles["d"][3] = 2
+    with pytest.raises(run.ModelError):
+        run.transfer_outputs(str(tmp_path), str(path), cycles)
+
+
 def test_the_model_refuses_a_bad_parameter_file(tmp_path, icarus):
     path = tmp_path / "params.txt"
     parameters.write(path, IDEAL)
@@ -370,4 +431,4 @@ def test_the_model_refuses_a_bad_parameter_file(tmp_path, icarus):
         path.write_text(text)
         result = subprocess.run(["vvp", "-n", compiled, f"+params={path}", f"+inputs={tmp_path / 'inputs.txt'}",
                                  "+trim=0", f"+out={tmp_path / 'out.txt'}"], capture_output=True, text=True)
-        assert result.returncode != 0 and "assira_convert:" in result.stdout
+        assert result.returncode != 0 and "assira_analog:" in result.stdout
