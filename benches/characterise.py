@@ -44,8 +44,8 @@ def finish(started):
     fit = parameters.transfer_fit(cycles, caps, span, curve)
     offset = measure.comp_offset(measure.read_values(logs[1]), folders[1])["offset_mv"] / 1e3
 
-    params = dict(caps, span=span, gain_in=fit["gain_in"], gain_dac=fit["gain_dac"],
-                  offset_in=fit["offset_in"], offset_cmp=offset)
+    params = dict(caps, span=span, offset_cmp=offset)
+    params.update({name: value for name, value in fit.items() if name in parameters.NAMES})
     params.update({f"curve{k}": float(value) for k, value in enumerate(curve)})
     parameters.write(os.path.join(os.environ["SIGNOFF_DIR"], PARAMS), params)
     return params, fit["fit_rms_v"], cycles

@@ -16,14 +16,17 @@
 // transfer joins C1's top plate, charged to -C1 vin, and drives the bottom
 // plates to the DAC level vd:
 //     -C2 vo + (C1 + C2 + Cs + Cc) e(vo) = q - C1 (gin vin + vos) + (C1 gdac + Cc) vd
-// and C1 then leaves with C1 (e(vo) - gdac vd), so
-//     q' = q - C1 (gin vin + vos) - C1 (e(vo) - gdac vd).
-// An ideal circuit (gin = gdac = 1, vos = 0, e = 0, Cc = 0) gives
-// vo' = vo + (C1/C2) (vin - vd), and a linear e(vo) = -vo/A the leak
+// C1 then leaves with C1 (e(vo) + l(vo) - gdac vd), where l(vo) is what the
+// summing nodes stand beyond e(vo) when the top plate opens, after the
+// phase-2 edge, so
+//     q' = q - C1 (gin vin + vos) - C1 (e(vo) + l(vo) - gdac vd).
+// An ideal circuit (gin = gdac = 1, vos = 0, e = l = 0, Cc = 0) gives
+// vo' = vo + (C1/C2) (vin - vd), and a linear e(vo) + l(vo) = -vo/A the leak
 // -C1/(C2 A) per cycle. The reset ties vs and vo to zero, so q = -Cc vb.
 
 module assira_analog #(
-  parameter int POLY_ORDER = 5
+  parameter int POLY_ORDER = 5,
+  parameter int LEAK_ORDER = 3
 ) (
   input  logic clk,
   input  logic pd,
@@ -56,11 +59,15 @@ module assira_analog #(
   real offset_in  = 0.0;
   real offset_cmp = 0.0;
   real curve [0:POLY_ORDER];
+  real leak  [1:LEAK_ORDER];
 
-  initial for (int k = 0; k <= POLY_ORDER; k++) curve[k] = 0.0;
+  initial begin
+    for (int k = 0; k <= POLY_ORDER; k++) curve[k] = 0.0;
+    for (int k = 1; k <= LEAK_ORDER; k++) leak[k] = 0.0;
+  end
 
   // A parameter file holds a name and a value on each line, every parameter
-  // once. The curve is cleared at time 0, so call this after it.
+  // once. The curves are cleared at time 0, so call this after it.
   task automatic load(input string path);
     integer        file, count;
     reg [8*32-1:0] name;
@@ -89,11 +96,14 @@ module assira_analog #(
         "curve3":     curve[3]   = value;
         "curve4":     curve[4]   = value;
         "curve5":     curve[5]   = value;
+        "leak1":      leak[1]    = value;
+        "leak2":      leak[2]    = value;
+        "leak3":      leak[3]    = value;
         default:      refuse({"unknown parameter in ", path});
       endcase
     end
     $fclose(file);
-    if (seen != 15) refuse({"not every parameter is given in ", path});
+    if (seen != 18) refuse({"not every parameter is given in ", path});
   endtask
 
   task automatic refuse(input string why);
@@ -117,6 +127,14 @@ module assira_analog #(
     value = 0.0;
     for (int k = POLY_ORDER; k >= 1; k--) value = value * vo + k * curve[k];
     return value;
+  endfunction
+
+  // The summing-node level at which C1's top plate opens, e(vo) + l(vo)
+  function real opening(input real vo);
+    real value;
+    value = 0.0;
+    for (int k = LEAK_ORDER; k >= 1; k--) value = (value + leak[k]) * vo;
+    return summing(vo) + value;
   endfunction
 
   // vo with -C2 vo + ctotal e(vo) = charge, by Newton's method from the ideal
@@ -197,7 +215,7 @@ module assira_analog #(
     real charge;
     charge = island - c1 * (gain_in * sampled + offset_in);
     vo     = output_for(c1 + c2 + cs + cc, charge + (c1 * gain_dac + cc) * vd);
-    island = charge - c1 * (summing(vo) - gain_dac * vd);
+    island = charge - c1 * (opening(vo) - gain_dac * vd);
     bottom = vd;
   endtask
 

@@ -10,13 +10,15 @@ the transfer deck, which ramps one unit. The same deck gives, for each cycle
 of a frame, the output vo and summing-node voltage vs at the end of phase 1
 (the island alone, the OTA settled) and at the end of phase 2. The OTA's DC
 transfer curve e(vo) is the polynomial through the phase-1 points. The input
-and DAC gains and the input-referred offset are then the least-squares
-solution of the island's charge balance over the cycles:
+and DAC gains, the input-referred offset and the leak l(vo), the summing
+nodes' level beyond e(vo) when C1's top plate opens, are then the
+least-squares solution of the island's charge balance over the cycles:
 
-    q(k) - q(k-1) + C1 e(vo2(k)) = -C1 (gin vin(k) + vos - gdac vd(k))
+    q(k) - q(k-1) + C1 (e(vo2(k)) + l(vo2(k))) = -C1 (gin vin(k) + vos - gdac vd(k))
 
-with q = -C2 vo1 + (C2 + Cs) e(vo1) at the end of each phase 1. The
-comparator's offset comes from its own deck.
+with q = -C2 vo1 + (C2 + Cs) e(vo1) at the end of each phase 1 and l a
+polynomial without a constant term, which vos holds. The comparator's offset
+comes from its own deck.
 """
 
 import re
@@ -24,12 +26,13 @@ import re
 import numpy
 
 POLY_ORDER = 5
+LEAK_ORDER = 3
 CYCLES = 41
 HELD_CYCLES_MIN = 5
 UNIT_W_UM = 8.0
 UNIT_L_UM = 8.0
 NAMES = ("c1", "c2", "cs", "cc", "span", "gain_in", "gain_dac", "offset_in", "offset_cmp") + tuple(
-    f"curve{k}" for k in range(POLY_ORDER + 1))
+    f"curve{k}" for k in range(POLY_ORDER + 1)) + tuple(f"leak{k}" for k in range(1, LEAK_ORDER + 1))
 
 
 class ParameterError(Exception):
@@ -147,23 +150,28 @@ def curve_value(coefficients, vo):
 
 
 def transfer_fit(cycles, caps, span, coefficients):
-    """gain_in, gain_dac and offset_in from the charge balance of each cycle,
-    and the rms residue of the fit in volts at the output."""
+    """gain_in, gain_dac, offset_in and leak1 to leak3 from the charge
+    balance of each cycle, and the rms residue of the fit in volts at the
+    output."""
     c1, c2, cs, cc = caps["c1"], caps["c2"], caps["cs"], caps["cc"]
     island = (-c2 * cycles["vo1"] + (c2 + cs + cc) * curve_value(coefficients, cycles["vo1"])
               - cc * numpy.append(cycles["vin"], cycles["vin"][-1]))
     left = numpy.diff(island) + c1 * curve_value(coefficients, cycles["vo2"])
     vd = cycles["d"] * span
-    # -C1 (gin vin + vos - gdac vd) = left, where the last phase 1 samples
-    # the last input again
-    matrix = numpy.column_stack([-c1 * cycles["vin"], -c1 * numpy.ones_like(vd), c1 * vd])
+    # -C1 (gin vin + vos - gdac vd + l(vo2)) = left, where the last phase 1
+    # samples the last input again
+    columns = [-c1 * cycles["vin"], -c1 * numpy.ones_like(vd), c1 * vd]
+    columns += [-c1 * cycles["vo2"] ** k for k in range(1, LEAK_ORDER + 1)]
+    matrix = numpy.column_stack(columns)
     solution, *_ = numpy.linalg.lstsq(matrix, left, rcond=None)
     residue = (left - matrix @ solution) / c2
-    gain_in, offset_in, gain_dac = (float(x) for x in solution)
+    gain_in, offset_in, gain_dac = (float(x) for x in solution[:3])
     if not (0.9 < gain_in < 1.1 and 0.9 < gain_dac < 1.1):
         raise ParameterError(f"gains {gain_in:.4f} and {gain_dac:.4f} are not near 1")
-    return {"gain_in": gain_in, "gain_dac": gain_dac, "offset_in": offset_in,
-            "fit_rms_v": float(numpy.sqrt(numpy.mean(residue ** 2)))}
+    fit = {"gain_in": gain_in, "gain_dac": gain_dac, "offset_in": offset_in,
+           "fit_rms_v": float(numpy.sqrt(numpy.mean(residue ** 2)))}
+    fit.update({f"leak{k}": float(x) for k, x in enumerate(solution[3:], 1)})
+    return fit
 
 
 # ------------------------------------------------------------------------------

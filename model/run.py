@@ -171,10 +171,12 @@ def linearity_figures(folder, params_path):
 
 def with_gain(params, gain_db):
     """params with the OTA curve replaced by a straight line of gain_db,
-    keeping its offset."""
+    keeping its offset, and no leak beyond it."""
     changed = dict(params)
     for k in range(1, parameters.POLY_ORDER + 1):
         changed[f"curve{k}"] = 0.0
+    for k in range(1, parameters.LEAK_ORDER + 1):
+        changed[f"leak{k}"] = 0.0
     changed["curve1"] = -10 ** (-gain_db / 20)
     return changed
 

@@ -22,7 +22,8 @@ LSB = SPAN / 512
 
 IDEAL = {"c1": 0.4e-12, "c2": 0.8e-12, "cs": 0.0, "cc": 0.0, "span": SPAN, "gain_in": 1.0,
          "gain_dac": 1.0, "offset_in": 0.0, "offset_cmp": 0.0,
-         **{f"curve{k}": 0.0 for k in range(parameters.POLY_ORDER + 1)}}
+         **{f"curve{k}": 0.0 for k in range(parameters.POLY_ORDER + 1)},
+         **{f"leak{k}": 0.0 for k in range(1, parameters.LEAK_ORDER + 1)}}
 
 
 def ideal_code(level):
@@ -213,7 +214,7 @@ def test_capacitances_refuse_other_units_and_missing_cells():
         parameters.capacitances(NETLIST.replace("Cw5 sump vssa 30f", "Cw5 sump vssa x30f"), 0.1e-12)
 
 
-def synthetic_cycles(caps, gains, curve):
+def synthetic_cycles(caps, gains, curve, leak=(0.0, 0.0, 0.0)):
     """The transfer deck's values for a circuit that follows the model's
     equations exactly, with the deck's inputs and decisions."""
     c1, c2, cs, cc = caps["c1"], caps["c2"], caps["cs"], caps["cc"]
@@ -237,7 +238,8 @@ def synthetic_cycles(caps, gains, curve):
         vd = SPAN * ds[k - 1]
         charge = island - c1 * (gains["gain_in"] * vin + gains["offset_in"])
         vo2 = settle(c1 + c2 + cs + cc, charge + (c1 * gains["gain_dac"] + cc) * vd)
-        island = charge - c1 * (parameters.curve_value(curve, vo2) - gains["gain_dac"] * vd)
+        opening = parameters.curve_value(curve, vo2) + parameters.curve_value([0.0, *leak], vo2)
+        island = charge - c1 * (opening - gains["gain_dac"] * vd)
         values.update({f"vo2_{k}": vo2, f"vs2_{k}": parameters.curve_value(curve, vo2),
                        f"vin_{k}": vin, f"d_{k}": ds[k - 1]})
     return values
@@ -255,12 +257,29 @@ def test_transfer_fit_recovers_known_gains_and_offset():
         assert fit[name] == pytest.approx(value, abs=1e-7)
     assert fit["fit_rms_v"] < 1e-8
 
+    assert [fit[f"leak{k}"] for k in (1, 2, 3)] == pytest.approx([0, 0, 0], abs=1e-7)
+
     # the same circuit with the input and DAC gains swapped
     swapped = {"gain_in": 0.996, "gain_dac": 1.002, "offset_in": 0.3e-3}
     fit = parameters.transfer_fit(parameters.cycle_values(synthetic_cycles(caps, swapped, curve)), caps, SPAN,
                                   fitted_curve)
     for name, value in swapped.items():
         assert fit[name] == pytest.approx(value, abs=1e-7)
+
+
+@pytest.mark.parametrize("leak", [(-4e-3, 0.0, 0.0), (-5e-3, -1e-3, 0.01), (2e-3, 0.0, -0.01)])
+def test_transfer_fit_recovers_a_known_leak(leak):
+    # the summing nodes stand l(vo) beyond the OTA's curve when C1 leaves;
+    # -4e-3 V/V is a leak of 2e-3 a cycle, 20 times the curve's
+    caps = {"c1": 0.41e-12, "c2": 0.83e-12, "cs": 60e-15, "cc": 4e-15}
+    curve = [40e-6, -2e-4, 0.0, -4e-5, 0.0, 0.0]
+    gains = {"gain_in": 1.002, "gain_dac": 0.996, "offset_in": -0.3e-3}
+    cycles = parameters.cycle_values(synthetic_cycles(caps, gains, curve, leak))
+    fit = parameters.transfer_fit(cycles, caps, SPAN, parameters.curve_fit(cycles["vo1"], cycles["vs1"]))
+    assert [fit[f"leak{k}"] for k in (1, 2, 3)] == pytest.approx(leak, abs=1e-6)
+    for name, value in gains.items():
+        assert fit[name] == pytest.approx(value, abs=1e-7)
+    assert fit["fit_rms_v"] < 1e-8
 
 
 def test_transfer_values_must_be_whole():
@@ -409,6 +428,14 @@ def test_held_cycles_of_the_analog_model(tmp_path, icarus):
     assert runs[0][1] == pytest.approx(-5e-4 * runs[0][0], rel=0.01)
     assert runs[1][1] == pytest.approx(-5e-4 * runs[1][0], rel=0.01)
     assert runs[1][0] < -0.4
+
+    # a leak beyond the curve of -4e-3 V/V at the top plate's opening loses
+    # 2e-3 more a cycle, whichever the sign of the output
+    parameters.write(path, dict(IDEAL, curve1=-1e-3, leak1=-4e-3))
+    _, vo2 = run.transfer_outputs(str(tmp_path), str(path), cycles)
+    leaky = parameters.held_drift(dict(cycles, vo2=vo2))
+    assert leaky[0][1] == pytest.approx(-2.5e-3 * leaky[0][0], rel=0.01)
+    assert leaky[1][1] == pytest.approx(-2.5e-3 * leaky[1][0], rel=0.01)
 
     # a decision outside -1 to 1 is refused
     cycles["d"][3] = 2
