@@ -894,21 +894,28 @@ proc gate_pair {name a b on onb} {
     return [list [nmos ${name}_n 2 0.13 1 $a $on $b] [pmos ${name}_p 4 0.13 1 $a $onb $b vdda]]
 }
 
+# The late fall of phase 2, as cmfb_phase
+proc late_phase {name ph on onb} {
+    return [list [nmos ${name}_in 0.5 0.13 1 ${name}_phb $ph vssa] [pmos ${name}_ip 1 0.13 1 ${name}_phb $ph vdda] \
+                 [nmos ${name}_dn 0.3 3 1 ${name}_da $ph vssa] [pmos ${name}_dp 0.6 3 1 ${name}_da $ph vdda] \
+                 [nmos ${name}_na 2 0.13 1 $on ${name}_phb ${name}_mid] [nmos ${name}_nb 2 0.13 1 ${name}_mid ${name}_da vssa] \
+                 [pmos ${name}_pa 2 0.13 1 $on ${name}_phb vdda] [pmos ${name}_pb 2 0.13 1 $on ${name}_da vdda] \
+                 [nmos ${name}_on 2 0.13 1 $onb $on vssa] [pmos ${name}_op 2 0.13 2 $onb $on vdda]]
+}
+
 set cmfb_rows [list \
     [list [list [list c xcsp 4.85 vcmfb outp] [list c xcr1p 7.1 r1pa r1pb] [list c xcr2p 7.1 r2pa r2pb]] \
           {} \
           [list [list c xcsn 4.85 vcmfb outn] [list c xcr1n 7.1 r1na r1nb] [list c xcr2n 7.1 r2na r2nb]]] \
     [list [concat [gate_pair xs1 r1pa vcmo ph1 ph1b] [gate_pair xs2 r1pb vbn ph1 ph1b] \
-                  [gate_pair xs5 r1pa outp ph2 ph2b] [gate_pair xs6 r1pb vcmfb ph2 ph2b]] \
-          [list [nmos xmi1n 0.5 0.13 1 ph1b ph1 vssa] [pmos xmi1p 1 0.13 1 ph1b ph1 vdda] \
-                [nmos xmpd 1 0.13 1 vcmfb pd vssa] \
-                [pmos xmi2p 1 0.13 1 ph2b ph2 vdda] [nmos xmi2n 0.5 0.13 1 ph2b ph2 vssa]] \
+                  [gate_pair xs5 r1pa outp on2 on2b] [gate_pair xs6 r1pb vcmfb on2 on2b]] \
+          [concat [late_phase xp2 ph2 on2 on2b] [list [nmos xmpd 1 0.13 1 vcmfb pd vssa]]] \
           [concat [gate_pair xs3 r1na vcmo ph1 ph1b] [gate_pair xs4 r1nb vbn ph1 ph1b] \
-                  [gate_pair xs7 r1na outn ph2 ph2b] [gate_pair xs8 r1nb vcmfb ph2 ph2b]]] \
-    [list [concat [gate_pair xs9 r2pa vcmo ph2 ph2b] [gate_pair xs10 r2pb vbn ph2 ph2b] \
+                  [gate_pair xs7 r1na outn on2 on2b] [gate_pair xs8 r1nb vcmfb on2 on2b]]] \
+    [list [concat [gate_pair xs9 r2pa vcmo on2 on2b] [gate_pair xs10 r2pb vbn on2 on2b] \
                   [gate_pair xs13 r2pa outp ph1 ph1b] [gate_pair xs14 r2pb vcmfb ph1 ph1b]] \
-          {} \
-          [concat [gate_pair xs11 r2na vcmo ph2 ph2b] [gate_pair xs12 r2nb vbn ph2 ph2b] \
+          [list [nmos xmi1n 0.5 0.13 1 ph1b ph1 vssa] [pmos xmi1p 1 0.13 1 ph1b ph1 vdda]] \
+          [concat [gate_pair xs11 r2na vcmo on2 on2b] [gate_pair xs12 r2nb vbn on2 on2b] \
                   [gate_pair xs15 r2na outn ph1 ph1b] [gate_pair xs16 r2nb vcmfb ph1 ph1b]]]]
 
 set cmfb_ports {outp outn vcmfb vcmo vbn ph1 ph2 pd vdda vssa}
