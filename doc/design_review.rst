@@ -270,3 +270,10 @@ will carry it. No limit of the specification was eased.
        each corner.
      - conv.model_diff_lsb at every corner (row model_agreement); the model
        note, section 2.
+   * - R27
+     - The model leaked 1e-4 a cycle, the transistors 2e-3 to 4e-3: CMFB
+       switches kicked the output before C1's top plate opened. INL 1.02 LSB
+       at slow.
+     - medium
+     - l(vo) in the model; those switches open later.
+     - held_drift, inl_trimmed.

@@ -72,8 +72,8 @@ script.
 ============
 
 The rows from the bottom of the cell are listed in the following table. The
-cell is 141.3 um wide and 385.45 um high (54,464 um2). The rows span -57.9 to
-57.9 um, and the 67 trunks lie outside them or near the centre line.
+cell is 141.3 um wide and 387.45 um high (54,747 um2). The rows span -59.2 to
+59.2 um, and the 68 trunks lie outside them or near the centre line.
 
 =====  ================  ==========================================================
 Rows   Devices (um)      Contents
@@ -86,12 +86,13 @@ Rows   Devices (um)      Contents
 9      167.0 to 185.5    PMOS sources and cascodes, input quad (upper half)
 10     194.7 to 213.2    output MIM capacitors, booster reference
 11     221.4 to 232.3    CMFB sense and refresh capacitors
-12-13  238.0 to 261.7    CMFB transmission gates, phase inverters, PD clamp
-14     271.9 to 274.6    power-down clamps
-15     283.3 to 288.3    top-plate, reset and DAC switches
-16     299.0 to 309.8    bottom-short and output-short switches with bootstraps
-17     325.5 to 336.4    input sampling switches with their bootstraps
-18-20  347.1 to 375.9    phase gating and DAC gates
+12-13  238.0 to 263.7    CMFB transmission gates, late phase 2 and phase-1
+                         inverter, PD clamp
+14     273.9 to 276.6    power-down clamps
+15     285.3 to 290.3    top-plate, reset and DAC switches
+16     301.0 to 311.8    bottom-short and output-short switches with bootstraps
+17     327.5 to 338.4    input sampling switches with their bootstraps
+18-20  349.1 to 377.9    phase gating and DAC gates
 =====  ================  ==========================================================
 
 3. Ports
@@ -113,20 +114,17 @@ centre (4.5 um)  vbp, vbpc, vbn, vbnc, vcmi, vcmo, vrh, vrl, ph1, ph2, pd, ph1d_
 ===============
 
 ``signoff run`` on the integrator configuration, in the clean-clone CI run
-of commit d3e32fe on 2026-12-21, gives no violation in the
-kit's KLayout deck and an LVS match of 248 devices and 24 ports. LVS compares
-the layout with copies of the block schematics that ``make layout`` writes
-without the estimated wire loads, because the kit's cparasitic is an ideal
-element that LVS refuses. Extraction is capacitance only, 2,600 fF of wiring
-in all.
+of commit dc00661 on 2026-12-22, gives no violation in the kit's KLayout
+deck and an LVS match of 236 devices and 24 ports. LVS compares the layout
+with copies of the block schematics that ``make layout`` writes without the
+estimated wire loads, because the kit's cparasitic is an ideal element that
+LVS refuses. Extraction is capacitance only, 2,731 fF of wiring in all.
 
 The extracted wiring capacitance of the main nets is listed in the following
-table, against the estimated wire loads of the schematics. It is summed from
-the extracted netlist of the layout of commit f2e941c; the layout of commit
-d3e32fe, with the larger CMFB capacitors, gives the same figures within
-0.5 fF (a sum over the wiring capacitors of each net in the extracted
-netlists of both, 2026-12-21). The column across
-C2 holds the coupling from each summing node to its output and to its C1 top
+table, against the estimated wire loads of the schematics. It is summed over
+the wiring capacitors of each net in the extracted netlist of commit dc00661
+(signoff sim of the conv bench at fast, 2026-12-22). The column across C2
+holds the coupling from each summing node to its output and to its C1 top
 plate, which are the same node in phase 2, and from each output to its
 summing node. The output estimate is the sum of the integrator, OTA, CMFB
 and capacitor array loads.
@@ -134,38 +132,36 @@ and capacitor array loads.
 ==============  ==========  ============  ==============  ===============
 Net             Total (fF)  To vssa (fF)  Across C2 (fF)  Estimate (fF)
 ==============  ==========  ============  ==============  ===============
-outp, outn      165, 165    57, 57        34, 34          46
-sump, sumn      129, 133    32, 36        61, 60          6
-foldp, foldn    49, 50      13, 13                        5
+outp, outn      167, 166    56, 56        34, 34          46
+sump, sumn      130, 135    32, 36        62, 61          6
+foldp, foldn    47, 48      13, 13                        5
 tail            69          6                             5
 gcasp, gcasn    15, 15      7, 7
-vcmfb           86          44
+vcmfb           93          47
 ==============  ==========  ============  ==============  ===============
 
 The extracted netlist keeps each MIM unit as a cap_cmim, 97.3 fF at tt from
 the model's area and perimeter terms, and Magic adds the fringe from the
 TopMetal1 edge to the Metal5 plate, 1.05 fF for one unit extracted alone. The
 area under the top plate is not counted twice. With the wiring between their
-plates, C1 reads 403 fF and C2 812 fF on each side, a ratio of 0.496.
+plates, C1 reads 398 fF and C2 812 fF on each side, a ratio of 0.490.
 
 The settling row of the integrator configuration was run on the extracted
 integrator, with the bias, clock generator and comparator from their
-schematics, in the CI run of commit d3e32fe. The settling times are listed
+schematics, in the CI run of commit dc00661. The settling times are listed
 in the following table. The limit is 40 ns.
 
 ======  ================  ================
 Corner  1.08 V (ns)       1.32 V (ns)
 ======  ================  ================
-tt      27.4              25.4
-slow    37.1              26.0
-fast    20.9              24.6
+tt      27.5              25.7
+slow    37.0              26.2
+fast    21.1              24.7
 ======  ================  ================
 
-At slow and 1.08 V the schematic settles in 31.4 ns (signoff sim with
---schematic, 2026-12-21). The extracted step overshoots by 6.1 mV at 21 ns
-and enters the band at 37.1 ns, and no slow tail follows. The larger CMFB
-refresh capacitors (OTA note, section 6) cost 1.4 ns there: the layout of
-commit f2e941c read 35.7 ns.
+At slow and 1.08 V the schematic settles in 31.1 ns (signoff sim with
+--schematic on the circuits of commit dc00661, 2026-12-22), so the layout
+adds 5.9 ns there.
 
 5. Failures met
 ===============
@@ -225,6 +221,6 @@ layout read 40.6 ns at slow and 1.08 V with 46 fF on each booster output
 40.7 ns. Each booster output carries the 0.1 pF XCBP or XCBN for the
 booster's stability, and any wiring on it slows the booster. The booster
 output devices and capacitors now share the cascode row, and each output
-carries 15 fF. Removing those 15 fF in a hand run of the present extracted
-deck gives 31.1 ns at slow and 1.08 V, so they account for 4.6 ns of the
+carries 15 fF. Removing those 15 fF in a hand run of the extracted deck of
+commit d3e32fe gives 31.1 ns at slow and 1.08 V, so they account for 4.6 ns of the
 5.5 ns that the layout adds to the schematic.

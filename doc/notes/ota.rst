@@ -53,10 +53,15 @@ capacitors in the other, one pair in ph1 and one pair in ph2, so the refresh
 runs in every phase. The refresh pair is more than twice the sense pair, so
 that each transfer removes most of the output common-mode error after
 power-down release; larger refresh capacitors load the outputs and slow the
-integrator's settling (section 6). All switches are transmission gates, and
-the phase
-complements are made inside the cell. With pd high an NMOS clamps vcmfb to
-vssa, which turns the sinks off.
+integrator's settling (section 6). All switches are transmission gates. The
+phase-1 pairs switch on ph1 and its complement, made inside the cell. The
+phase-2 pairs switch on a late phase made there too, which rises with ph2
+through a NAND and falls one long-channel stage (1.5 to 2.1 ns) after it, so
+that they open after C1's top plate has left the summing node and well
+before phase 1 starts. Opened with ph2, their charge kicked the output by
+about 1.2% of its level while C1 was still connected, and C1 carried that
+away as a leak of 2e-3 a cycle at tt and 4e-3 at slow (model notes, section
+3). With pd high an NMOS clamps vcmfb to vssa, which turns the sinks off.
 
 2. Ports
 ========
@@ -150,23 +155,23 @@ than 50 mV from vcmi.
 
 The gain and settling figures with the bias block are listed in the
 following table. The ota_dc figures (dB) are of the schematic, from the
-clean-clone CI run of commit d3e32fe. The settling of the integ_settle bench
-(ns) is given for the schematic (signoff sim with --schematic, 2026-12-21)
-and for the drawn integrator after extraction (the same CI run), both with
-the CMFB capacitors of section 1.
+clean-clone CI run of commit dc00661. The settling of the integ_settle bench
+(ns) is given for the schematic (signoff sim with --schematic on the
+circuits of commit dc00661, 2026-12-22) and for the drawn integrator after
+extraction (the same CI run).
 
 =================  =====  =====  =====  =====  =====  =====
 Corner             tt     tt     slow   slow   fast   fast
 vdda (V)           1.08   1.32   1.08   1.32   1.08   1.32
 =================  =====  =====  =====  =====  =====  =====
-gain_min_db        71.4   74.2   74.9   75.7   65.3   71.1
+gain_min_db        71.5   74.2   74.9   75.7   65.3   71.1
 gain_zero_db       72.8   74.9   75.3   76.4   69.9   71.8
-settle_ns          23.4   21.9   31.4   22.5   17.7   20.5
-settle_ns, ext.    27.4   25.4   37.1   26.0   20.9   24.6
+settle_ns          23.3   21.9   31.1   22.5   17.7   20.5
+settle_ns, ext.    27.5   25.7   37.0   26.2   21.1   24.7
 =================  =====  =====  =====  =====  =====  =====
 
 The ota_loop figures at the corner supply, from the clean-clone CI run of
-commit d3e32fe, are listed in the following table, with the phase margins
+commit dc00661, are listed in the following table, with the phase margins
 in degrees.
 
 =================  =====  =====  =====
@@ -182,8 +187,8 @@ cm_ugf_mhz (ph2)   39.5   31.8   40.9
 dm_loop_gain_db    66.2   68.5   63.1
 =================  =====  =====  =====
 
-The figures at the crossing corners, from `make crossings` with the present
-CMFB capacitors (Crossings note, section 2), are listed in the following
+The figures at the crossing corners, from `make crossings` on the circuits
+of commit dc00661 (Crossings note, section 2), are listed in the following
 table. Both benches run at the corner supply.
 
 =================  ======  ======  ======  ======  ======
@@ -191,9 +196,9 @@ Corner             cold    hot     hot     hot     cold
                    ss bcs  ss bcs  ff bcs  ff wcs  ff wcs
 vdda (V)           1.08    1.08    1.08    1.08    1.32
 =================  ======  ======  ======  ======  ======
-gain_min_db        73.7    63.4    65.3    67.4    75.7
+gain_min_db        73.7    63.6    65.3    67.4    75.7
 gain_zero_db       74.8    70.5    69.9    70.1    76.3
-settle_ns          18.3    18.1    18.1    26.2    29.1
+settle_ns          18.3    18.0    18.0    26.2    29.0
 =================  ======  ======  ======  ======  ======
 
 The saturation margins at zero output, from operating points of the OTA with
@@ -384,7 +389,7 @@ refresh caps lift vcmfb, the refresh caps kick vcmo, which its divider then
 restores, and vcmi is pushed up by the same excursion through C2. The wake
 bench's common-mode figure, the last of vcmo, vcmi and the output common
 mode to stay within 5 mV, reads 662, 762 and 562 ns at tt, slow and fast on
-the extracted integrator (clean-clone CI run of commit d3e32fe), against
+the extracted integrator (clean-clone CI run of commit dc00661), against
 800 ns. At the slow corner the output common mode is the last, 3.7 mV from
 its final value at the cycle end 762 ns after release (signoff sim of wake
 at the slow corner, 2026-12-21), so a small change can move the figure by a
@@ -394,5 +399,5 @@ The folding sinks have 16 mV of margin at cold_ff_wcs and 23 mV at
 hot_ff_low_wcs, and none of the margins has been run with mismatch.
 
 The OTA draws 168.7 uA at tt and 1.2 V (202 uW), and the whole analog part
-265 uW (row analog_power, clean-clone CI run of commit d3e32fe), above the
+268 uW (row analog_power, clean-clone CI run of commit dc00661), above the
 architecture's 250 uW budget and within the 300 uW row.

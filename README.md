@@ -40,25 +40,26 @@ and 1.32 V.
 
 | Row | Figure | Limit | View | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| OTA DC gain over ±0.4 V output | ota_dc.gain_min_db | ≥ 60 dB | schematic | 71.4 / 74.2 | 74.9 / 75.7 | 65.3 / 71.1 |
+| OTA DC gain over ±0.4 V output | ota_dc.gain_min_db | ≥ 60 dB | schematic | 71.5 / 74.2 | 74.9 / 75.7 | 65.3 / 71.1 |
 | OTA loop phase margin, worse phase | ota_loop.dm_pm_deg | ≥ 60° | schematic | 69.7 | 67.7 | 68.1 |
-| CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 71.9 | 62.8 | 74.9 |
+| CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 71.8 | 62.8 | 74.8 |
 | Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | schematic | 353 | 211 | 305 |
-| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 27.4 / 25.4 | 37.1 / 26.0 | 20.9 / 24.6 |
+| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 27.5 / 25.7 | 37.0 / 26.2 | 21.1 / 24.7 |
 | Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | schematic | 2.76 | | |
-| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 2 | 2 | 2 |
-| Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 2 | 2 | 2 |
-| Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -3.0 | 0.1 | -3.6 |
+| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 1 | 1 | 2 |
+| Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 1 | 1 | 2 |
+| Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -0.3 | 0.0 | 0.1 |
 | Conversion start after PD release | wake.start_ns | ≤ 1000 ns | extracted | 864 | 864 | 864 |
-| First conversion against a settled one | wake.first_error_lsb | ≤ 1 LSB | extracted | 0 | 0 | 0 |
+| First conversion against a settled one | wake.first_error_lsb | ≤ 1 LSB | extracted | 0 | 1 | 0 |
 | Common mode within 5 mV after PD release (own row) | wake.cm_settle_ns | ≤ 800 ns | extracted | 662 | 762 | 562 |
-| Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | extracted | 265 | | |
-| Power-down current | pd.vdda_ua | ≤ 1 µA | extracted | | | 0.59 |
+| Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | extracted | 268 | | |
+| Power-down current | pd.vdda_ua | ≤ 1 µA | extracted | | | 0.61 |
 | Mid-rail switch on-resistance (own row) | switch_ron.ron_max_kohm | ≤ 5 kΩ | schematic | 0.55 | 1.10 | 0.41 |
-| OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.4 at hot_ss_bcs | | |
-| Model against transistors, five DC inputs | conv.model_diff_lsb | ≤ 1 LSB | model | 1 | 1 | 0 |
-| INL after trim | model.inl_trimmed_lsb | ≤ 1 LSB, stretch 0.5 | model | 0.36 | 0.29 | 0.42 |
-| INL before trim (stretch, reported) | model.inl_untrimmed_lsb | | model | 0.36 | 0.29 | 0.42 |
+| OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.6 at hot_ss_bcs | | |
+| Model against transistors, five DC inputs | conv.model_diff_lsb | ≤ 1 LSB | model | 0 | 1 | 1 |
+| Model against transistors, output drift a held cycle at +0.29 and -0.30 V (own row) | model.held_drift_error_mv | ≤ 0.1 mV | model | 0.056 | 0.036 | 0.077 |
+| INL after trim | model.inl_trimmed_lsb | ≤ 1 LSB, stretch 0.5 | model | 0.39 | 0.34 | 0.45 |
+| INL before trim (stretch, reported) | model.inl_untrimmed_lsb | | model | 0.39 | 0.34 | 0.45 |
 | Trim found by the tester trim | model.trim | | model | 0 | 0 | 0 |
 | Failed checks of the logic bench | logic.failures | 0 | RTL | 0 | | |
 | Outputs unknown after reset | logic.unknown_outputs | 0 | RTL | 0 | | |
@@ -67,7 +68,7 @@ and 1.32 V.
 | Setup / hold slack, fast Liberty, 5% derate | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | ≥ 0 ns | routed | 9.48 / 0.12 | | |
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-61d68e4 on 2026-12-21 (`make test`, reports in build/signoff/assira,
+dc00661 on 2026-12-22 (`make test`, reports in build/signoff/assira,
 build/signoff/integrator and build/signoff/crossings). Each is computed from
 what its bench wrote by benches/measure.py, or by the command benches
 benches/conv.py, wake.py, model.py, logic.py and flow/run.py. The settling
@@ -75,57 +76,63 @@ row is judged in the drawn core's configuration, signoff/integrator.toml, and
 the others in signoff/assira.toml and signoff/crossings.toml. All three
 configurations ended with SIGNOFF PASS, and all four planted faults were
 caught. The conv codes, the model's codes beside them and the model's
-parameters are in the datasheet, section 5. The trim search chose T = 0 at
-every corner. The logic maps to 1,949 cells and 25,929 µm² in the stock
+parameters are in the datasheet, section 5. The INL after trim, 0.39, 0.34
+and 0.45 LSB at tt, slow and fast, meets the stretch of 0.5 LSB at each
+corner. The trim search chose T = 0 at every corner: the integrator's leak a cycle at zero output, from the OTA's
+curve and from what the summing nodes lose when C1's top plate opens, is
+1.7e-4 at tt, 1.5e-4 at slow and 0.7e-4 at fast, that of a straight OTA
+curve of 69 to 77 dB, and any T above zero adds more rounding than it
+removes (model notes, section 4). The model's held-cycle drift, which
+carries that leak, is held against the extracted integrator's in the own row
+model.held_drift_error_mv. The logic maps to 1,949 cells and 25,929 µm² in the stock
 flow, above the architecture's budget of 1,600 cells and 0.025 mm².
 
 Each block's shortest bench also ran once at five crossing corners, where
-transistors and passives sit at opposite ends (`make crossings`); every
-block worked and met its rows there (design notes, Crossings).
+transistors and passives sit at opposite ends (`make crossings`, 2026-12-22,
+on the circuits of commit dc00661); every block worked and met its rows
+there. The one miss is the bench ota_loop at cold_ff_wcs, where ngspice
+finds no operating point; a hand run of its deck with a starting guess gave
+margins of 69.0° and 72.5° (design notes, Crossings, section 3).
 
-The CI run took 17.3 minutes on 8 cores. Its CPU time, summed over all its
-runs, was 115 minutes: the user and system time of `.ci/run` and of every
-process that it started (6,848 s and 46 s), measured with `/usr/bin/time`
-around the whole run, with nothing else started on the machine. The same
-work, as the clean-clone CI run of commit ae50e12, took 26.7 minutes and 182
-CPU minutes while processes of an interrupted run may still have been
-running beside it; the CPU time of a run grows with the machine's load. On a
-2-core machine the work needs at least 58 minutes (91 at the higher sum),
-within the 120-minute limit; that case was estimated from these sums and not
-run. The conv and wake benches are command benches that start their runs side by side
-(conv three and the model's two block simulations, wake two), and `make
+The CI run took 23.3 minutes on 8 cores. Its CPU time, summed over all its
+runs, was 151 minutes: the user and system time of `.ci/run` and of every
+process that it started (9,018 s and 62 s), measured with `/usr/bin/time`
+around the whole run, with nothing else started on the machine. That is
+within the 200-minute limit and above the architecture's budget of 150. On
+a 2-core machine the work needs at least 76 minutes, within the 120-minute
+limit; that case was estimated from the sum and not run.
+
+The conv and wake benches are command benches that start their runs side by
+side (conv three and the model's two block simulations, wake two), and `make
 signoff` runs the three configurations side by side, the drawn core's on two
-cores and the crossings' on one. The CPU time of each bench at one corner
-(user and system time of `signoff sim` or of the command and every process
-that it started, measured with `/usr/bin/time` on 2026-12-21, mostly beside
-other runs) is listed in the following table.
+cores and the crossings' on one. The CPU time of each bench at one corner,
+the user and system time of `signoff sim` (or of `make logic` and `make
+flow`) and of every process that it started, measured with `/usr/bin/time`
+on the circuits and benches of commit dc00661 on 2026-12-22, one bench at a
+time with nothing else started on the machine, is listed in the following
+table. Each `signoff sim` of a bench that holds the integrator includes its
+extraction.
 
 | Bench | Runs at a corner | CPU minutes at one corner |
 |---|---|---|
-| conv | 3 whole-circuit runs and 2 block simulations, side by side | 27.9 at fast |
-| wake | 2, side by side | 15.9 at tt |
-| power | 1 | 6.0 at tt |
-| comp_offset | 30 samples | 7.5 at tt, 0.25 a sample |
-| model | 2 block simulations, then the model's ramp in Icarus | 3.6 at tt |
-| flow | 1, once for all corners | 6.6 |
-| integ_settle | 2, at 1.08 and 1.32 V, drawn core's configuration only | 3.4 to 5.1 at tt |
-| ota_dc | 2, at 1.08 and 1.32 V | 2.1 at tt |
-| switch_ron | 1 | 1.3 at tt |
+| conv | 3 whole-circuit runs and 2 block simulations, side by side | 33.1 at fast |
+| wake | 2, side by side | 14.3 at tt |
+| comp_offset | 30 samples | 9.5 at tt, 0.32 a sample |
+| flow | 1, once for all corners | 8.8 |
+| model | 2 block simulations, then the model's ramp in Icarus | 7.0 at tt |
+| power | 1 | 5.4 at tt |
+| integ_settle | 2, at 1.08 and 1.32 V, drawn core's configuration only | 5.0 at tt |
+| ota_dc | 2, at 1.08 and 1.32 V | 2.5 at tt |
+| switch_ron | 1 | 1.0 at tt |
 | pd | 1 | 0.7 at fast |
-| logic | 1, once for all corners | 0.08 |
-| ota_loop | 1 | 0.1 at tt |
+| ota_loop | 1 | 0.5 at tt |
+| logic | 1, once for all corners | 0.1 |
 | bias_start | 1 | 0.1 at tt |
-| whole CI run | every run of the three configurations and the faults, the tests and the builds | 115 in all |
+| whole CI run | every run of the three configurations and the faults, the tests and the builds | 151 in all |
 
-The CPU time of one run depends on what runs beside it: integ_settle at tt
-took 5.1 and 3.4 CPU minutes in two `signoff sim` runs of the same deck. The
-conv figure was measured with the model's block simulations but before the
-logic's sampling change, the flow figure before the frame parameters of the
-RTL, and the model and logic figures on the benches of this commit; the
-others were measured in the same way earlier on 2026-12-21, on the same
-circuits and benches. The whole-circuit benches stay above the
-architecture's budget of 10 CPU minutes for one bench at one corner; running
-their parts side by side is what keeps CI within its 30 minutes.
+The whole-circuit benches stay above the architecture's budget of 10 CPU
+minutes for one bench at one corner; running their parts side by side is
+what keeps CI within its 30 minutes.
 
 Rows that are not met, and parts that are not built yet, would be listed
 with their reasons in `signoff/pending`, which the sign-off prints; it holds

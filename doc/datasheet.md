@@ -135,22 +135,22 @@ corner are for 1.08 and 1.32 V.
 
 | Characteristic | Figure | Limit | View | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| OTA DC gain over ±0.4 V output | ota_dc.gain_min_db | ≥ 60 dB | schematic | 71.4 / 74.2 | 74.9 / 75.7 | 65.3 / 71.1 |
+| OTA DC gain over ±0.4 V output | ota_dc.gain_min_db | ≥ 60 dB | schematic | 71.5 / 74.2 | 74.9 / 75.7 | 65.3 / 71.1 |
 | OTA loop phase margin, worse phase | ota_loop.dm_pm_deg | ≥ 60° | schematic | 69.7 | 67.7 | 68.1 |
-| CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 71.9 | 62.8 | 74.9 |
+| CMFB loop phase margin | ota_loop.cm_pm_deg | ≥ 45° | schematic | 71.8 | 62.8 | 74.8 |
 | Bias start-up from PD release | bias_start.startup_ns | ≤ 500 ns | schematic | 353 | 211 | 305 |
-| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 27.4 / 25.4 | 37.1 / 26.0 | 20.9 / 24.6 |
+| Integrator settling to 0.05% | integ_settle.settle_ns | ≤ 40 ns | extracted | 27.5 / 25.7 | 37.0 / 26.2 | 21.1 / 24.7 |
 | Comparator offset, sigma of 30 samples | comp_offset.offset_mv | ≤ 10 mV | schematic | 2.76 | | |
-| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 2 | 2 | 2 |
-| Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 2 | 2 | 2 |
-| Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -3.0 | 0.1 | -3.6 |
+| Five DC inputs, largest code error | conv.max_error_lsb | ≤ 16 LSB | extracted | 1 | 1 | 2 |
+| Same, within the error budget (own row) | conv.max_error_lsb | ≤ 4 LSB | extracted | 1 | 1 | 2 |
+| Summing-node common mode less VCMI at cycle 1 (own row) | conv.sum_cm_offset_mv | ±20 mV | extracted | -0.3 | 0.0 | 0.1 |
 | Conversion start after PD release | wake.start_ns | ≤ 1000 ns | extracted | 864 | 864 | 864 |
-| First conversion against a settled one | wake.first_error_lsb | ≤ 1 LSB | extracted | 0 | 0 | 0 |
+| First conversion against a settled one | wake.first_error_lsb | ≤ 1 LSB | extracted | 0 | 1 | 0 |
 | Common mode within 5 mV after PD release (own row) | wake.cm_settle_ns | ≤ 800 ns | extracted | 662 | 762 | 562 |
-| Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | extracted | 265 | | |
-| Power-down current | pd.vdda_ua | ≤ 1 µA | extracted | | | 0.59 |
+| Analog power at 10 MHz | power.vdda_uw | ≤ 300 µW | extracted | 268 | | |
+| Power-down current | pd.vdda_ua | ≤ 1 µA | extracted | | | 0.61 |
 | Mid-rail switch on-resistance (own row) | switch_ron.ron_max_kohm | ≤ 5 kΩ | schematic | 0.55 | 1.10 | 0.41 |
-| OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.4 at hot_ss_bcs | | |
+| OTA gain at ss, 85 °C, bcs, 1.08 V (own row) | ota_dc.gain_min_db | ≥ 60 dB | schematic | 63.6 at hot_ss_bcs | | |
 
 The conv bench converts -0.39 V, -0.2 V, +10 µV, +0.2 V and +0.39 V with the
 trim at T = 13, in three sequences, each from a power-down release: -0.39 V
@@ -160,11 +160,11 @@ being equal at every corner.
 
 | Input | Ideal | tt | slow | fast | Model tt | Model slow | Model fast |
 |---|---|---|---|---|---|---|---|
-| -0.39 V | 12 | 11 | 13 | 10 | 11 | 12 | 10 |
-| -0.2 V | 256 | 255 | 256 | 254 | 255 | 255 | 254 |
-| +10 µV | 512 | 510 | 511 | 511 | 511 | 511 | 511 |
-| +0.2 V | 768 | 767 | 766 | 768 | 768 | 767 | 768 |
-| +0.39 V | 1011 | 1011 | 1010 | 1012 | 1012 | 1011 | 1012 |
+| -0.39 V | 12 | 11 | 12 | 10 | 11 | 12 | 10 |
+| -0.2 V | 256 | 255 | 255 | 255 | 255 | 255 | 254 |
+| +10 µV | 512 | 511 | 512 | 511 | 511 | 511 | 511 |
+| +0.2 V | 768 | 767 | 767 | 768 | 767 | 767 | 768 |
+| +0.39 V | 1011 | 1011 | 1011 | 1012 | 1011 | 1011 | 1012 |
 
 The settling time counts from the step, when the bottom plates move
 (ph2d_shrt). The wake bench releases PD once 37 ns after a clock edge (a
@@ -172,34 +172,48 @@ start of 864 ns) and once 0.5 ns before the edge that the synchroniser
 samples (801 ns), each from power-up, and compares each first conversion with
 the conversion after the first one. The same blocks met every row at the five
 crossing corners of signoff/crossings.toml, where transistors and passives
-sit at opposite ends.
+sit at opposite ends; at ff, -40 °C, 1.32 V with wcs passives the loop
+margins come from a hand run, because the loop bench's operating point does
+not converge there.
 
 ### 5.2 Model
 
 The real-number model runs the logic's RTL around a model of the analog core
 whose parameters come from block simulations of the extracted integrator at
-each corner (view model). Its figures are listed in the following table. The
-trim search picks T = 0 at every corner, because the OTA's gain of 71.5 to
-75.8 dB leaves a leak whose correction moves codes by less than it costs in
-rounding.
+each corner (view model). The integrator's leak in the model is what the
+summing nodes stand away from zero when C1's top plate opens: the OTA's
+static curve e(vo) and the further loss l(vo) that the edges leave, both
+fitted to the transfer deck's cycles. Its figures are listed in the
+following table.
 
 | Characteristic | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Model against transistors, five DC inputs | conv.model_diff_lsb | ≤ 1 LSB | 1 | 1 | 0 |
-| INL after trim | model.inl_trimmed_lsb | ≤ 1 LSB, stretch 0.5 LSB | 0.36 | 0.29 | 0.42 |
-| INL before trim | model.inl_untrimmed_lsb | reported | 0.36 | 0.29 | 0.42 |
+| Model against transistors, five DC inputs | conv.model_diff_lsb | ≤ 1 LSB | 0 | 1 | 1 |
+| Model against transistors, output drift a held cycle at +0.29 and -0.30 V (own row) | model.held_drift_error_mv | ≤ 0.1 mV | 0.056 mV | 0.036 mV | 0.077 mV |
+| INL after trim | model.inl_trimmed_lsb | ≤ 1 LSB, stretch 0.5 LSB | 0.39 | 0.34 | 0.45 |
+| INL before trim | model.inl_untrimmed_lsb | reported | 0.39 | 0.34 | 0.45 |
 | Trim code found by the tester trim | model.trim | | 0 | 0 | 0 |
 | Missing codes and backward steps after trim | model.missing_codes_trimmed, model.backward_steps_trimmed | | 0, 0 | 0, 0 | 0, 0 |
-| OTA gain at zero output, in the integrator | model.gain_zero_db | | 73.9 dB | 75.8 dB | 71.5 dB |
-| Input and DAC gain, against C1 | model.gain_in, model.gain_dac | | 0.9996, 0.9974 | 0.9988, 0.9986 | 1.0006, 0.9970 |
-| Integrator offset, input-referred | model.offset_in_mv | | -0.28 mV | -0.29 mV | -0.29 mV |
+| OTA gain at zero output, in the integrator | model.gain_zero_db | | 74.0 dB | 75.8 dB | 71.6 dB |
+| Leak a cycle at zero output, C1/C2 times the slope of e(vo) + l(vo) | from model/corners | | 1.7e-4 | 1.5e-4 | 0.7e-4 |
+| Input and DAC gain, against C1 | model.gain_in, model.gain_dac | | 1.0006, 0.9993 | 1.0004, 1.0003 | 1.0006, 0.9978 |
+| Integrator offset, input-referred | model.offset_in_mv | | -0.27 mV | -0.21 mV | -0.34 mV |
+
+The INL after trim meets the 1 LSB row and the stretch of 0.5 LSB at every
+corner. The trim search keeps T = 0 at every corner, so the INL before and
+after trim are equal. The leak a cycle at zero output is that of a straight
+OTA curve of 69.4 dB at tt, 70.2 dB at slow and 76.6 dB at fast, and over
+±0.3 V that of one of 66 to 68 dB. Its error is then a fraction of an LSB
+over the whole scale, while the correction moves codes only by whole LSBs,
+and any T above zero adds more rounding error than it removes, so the least
+mean-square INL is at T = 0 (section 7 shows where that changes).
 
 The DAC gain below the input gain at tt and fast is a conversion gain of
-+0.22% and +0.35%. The phase-2 edge and the top-plate switch's turn-off kick
++0.13% and +0.29%. The phase-2 edge and the top-plate switch's turn-off kick
 both C1 bottom plates while the top plate is still connected, and the VRH
 PMOS holds its plate less firmly than the VRL NMOS, so the plates are up to
-0.35% short of VR when the top plate opens (model note, section 2). The model
-takes this gain from the block simulation at each corner.
+0.35% short of VR when the top plate opens (model notes, section 2). The
+model takes this gain from the block simulation at each corner.
 
 ### 5.3 Logic
 
@@ -224,7 +238,7 @@ The mapped logic is above the architecture's budget of 1,600 cells and
 0.025 mm². The routed block is 270 by 270 µm.
 
 Every figure of this section is from the run of `.ci/run` on a clean clone of
-commit 61d68e4 on 2026-12-21 (reports in build/signoff/assira,
+commit dc00661 on 2026-12-22 (reports in build/signoff/assira,
 build/signoff/integrator and build/signoff/crossings), each computed by
 benches/measure.py, benches/conv.py, benches/model.py, benches/logic.py or
 flow/run.py from what its bench wrote. The settling row is judged in
@@ -266,8 +280,8 @@ shown in the following figure.
 ![INL](inl_tt.png)
 
 The model's INL with a straight OTA curve of 30 to 70 dB in place of the
-corner's, the other parameters being those of tt (`make sweep` on
-model/corners/tt.txt), is shown in the following figure. The values are
+corner's and no leak beyond it, the other parameters being those of tt
+(`make sweep` on model/corners/tt.txt), is shown in the following figure. The values are
 listed in the table after it. The trim search lowers the mean-square INL only
 below about 40 dB, where it also adds missing codes and backward steps.
 
@@ -275,15 +289,15 @@ below about 40 dB, where it also adds missing codes and backward steps.
 
 | OTA gain | T found | INL before trim | INL after trim | Missing codes before / after | Backward steps after |
 |---|---|---|---|---|---|
-| 30 dB | 941 | 4.28 LSB | 3.01 LSB | 47 / 87 | 41 |
-| 35 dB | 908 | 2.57 LSB | 1.39 LSB | 8 / 51 | 69 |
-| 40 dB | 0 | 1.60 LSB | 1.60 LSB | 2 / 2 | 0 |
-| 45 dB | 0 | 1.07 LSB | 1.07 LSB | 0 / 0 | 0 |
-| 50 dB | 0 | 0.72 LSB | 0.72 LSB | 0 / 0 | 0 |
-| 55 dB | 0 | 0.58 LSB | 0.58 LSB | 0 / 0 | 0 |
-| 60 dB | 0 | 0.48 LSB | 0.48 LSB | 0 / 0 | 0 |
-| 65 dB | 0 | 0.43 LSB | 0.43 LSB | 0 / 0 | 0 |
-| 70 dB | 0 | 0.39 LSB | 0.39 LSB | 0 / 0 | 0 |
+| 30 dB | 941 | 4.25 LSB | 3.00 LSB | 48 / 86 | 40 |
+| 35 dB | 908 | 2.56 LSB | 1.32 LSB | 9 / 50 | 73 |
+| 40 dB | 0 | 1.60 LSB | 1.60 LSB | 3 / 3 | 0 |
+| 45 dB | 0 | 1.04 LSB | 1.04 LSB | 0 / 0 | 0 |
+| 50 dB | 0 | 0.71 LSB | 0.71 LSB | 0 / 0 | 0 |
+| 55 dB | 0 | 0.55 LSB | 0.55 LSB | 0 / 0 | 0 |
+| 60 dB | 0 | 0.43 LSB | 0.43 LSB | 0 / 0 | 0 |
+| 65 dB | 0 | 0.40 LSB | 0.40 LSB | 0 / 0 | 0 |
+| 70 dB | 0 | 0.34 LSB | 0.34 LSB | 0 / 0 | 0 |
 
 The integrator output over the five conversions of the conv bench at tt, in
 its three sequences, is shown in the following figure.
@@ -303,9 +317,9 @@ at the slow corner, the last to settle, are shown in the following figure.
 
 ## 8 Layout
 
-The drawn integrator measures 141.3 by 385.5 µm (54,464 µm²) and carries
-2,600 fF of extracted wiring. It has no DRC error in the kit's deck and
-matches its schematic in LVS (248 devices, 24 ports). It is shown in the
+The drawn integrator measures 141.3 by 387.45 µm (54,747 µm²) and carries
+2,731 fF of extracted wiring. It has no DRC error in the kit's deck and
+matches its schematic in LVS (236 devices, 24 ports). It is shown in the
 following figure, with the capacitor array at the bottom, the OTA above it,
 then the CMFB and the switches.
 
