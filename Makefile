@@ -64,6 +64,8 @@ signoff: cosim layout
 	signoff run $(CONFIG) > $(BUILD)/signoff_assira.log 2>&1 || status=1; \
 	wait $$integrator || status=1; \
 	wait $$crossings || status=1; \
+	echo "Open items of signoff/pending:"; \
+	grep -v -e '^#' -e '^ *$$' signoff/pending || echo "none"; \
 	cat $(BUILD)/signoff_integrator.log $(BUILD)/signoff_crossings.log $(BUILD)/signoff_assira.log; \
 	exit $$status
 

@@ -179,7 +179,7 @@ Corner             tt     slow   fast
 =================  =====  =====  =====
 dm_pm_ph1_deg      69.7   67.7   68.1
 dm_pm_ph2_deg      81.8   84.7   80.2
-cm_pm_ph1_deg      71.9   62.8   74.9
+cm_pm_ph1_deg      71.8   62.8   74.8
 cm_pm_ph2_deg      80.9   65.4   81.8
 ugf_mhz (ph2)      54.9   51.0   63.9
 ugf_ph1_mhz        140    151    153

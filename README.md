@@ -94,13 +94,21 @@ there. The one miss is the bench ota_loop at cold_ff_wcs, where ngspice
 finds no operating point; a hand run of its deck with a starting guess gave
 margins of 69.0° and 72.5° (design notes, Crossings, section 3).
 
-The CI run took 23.3 minutes on 8 cores. Its CPU time, summed over all its
-runs, was 151 minutes: the user and system time of `.ci/run` and of every
-process that it started (9,018 s and 62 s), measured with `/usr/bin/time`
-around the whole run, with nothing else started on the machine. That is
-within the 200-minute limit and above the architecture's budget of 150. On
-a 2-core machine the work needs at least 76 minutes, within the 120-minute
-limit; that case was estimated from the sum and not run.
+The CI run of commit dc00661 took 23.3 minutes on 8 cores, and its CPU time,
+summed over all its runs, was 151 minutes (user 9,018 s and system 62 s).
+The clean-clone CI run of commit 66205be, which differs from it only in the
+documents and the generated parameters, gave every figure of the table
+unchanged on another machine (8 cores of AMD EPYC at 2.0 GHz, 2026-12-22) in
+38.8 minutes and 263 CPU minutes (user 15,675 s and system 82 s; the
+machine's own counters over the run gave 15,682 s and 98 s). Each sum is the
+user and system time of `.ci/run` and of every process that it started,
+measured with `/usr/bin/time` around the whole run with nothing else started
+on the machine. The same work takes 1.7 times the CPU time on the second
+machine, so the sum depends on the machine as much as on the work. 263 CPU
+minutes is above the 200-minute limit and the architecture's budget of 150,
+and on a 2-core machine of that speed the work needs at least 132 minutes,
+above the 120-minute limit (estimated from the sum, not run); both stand in
+`signoff/pending`.
 
 The conv and wake benches are command benches that start their runs side by
 side (conv three and the model's two block simulations, wake two), and `make
@@ -108,8 +116,8 @@ signoff` runs the three configurations side by side, the drawn core's on two
 cores and the crossings' on one. The CPU time of each bench at one corner,
 the user and system time of `signoff sim` (or of `make logic` and `make
 flow`) and of every process that it started, measured with `/usr/bin/time`
-on the circuits and benches of commit dc00661 on 2026-12-22, one bench at a
-time with nothing else started on the machine, is listed in the following
+on the circuits and benches of commit dc00661 on 2026-12-22, on the second
+machine, one bench at a time with nothing else started on it, is listed in the following
 table. Each `signoff sim` of a bench that holds the integrator includes its
 extraction.
 
@@ -128,15 +136,18 @@ extraction.
 | ota_loop | 1 | 0.5 at tt |
 | logic | 1, once for all corners | 0.1 |
 | bias_start | 1 | 0.1 at tt |
-| whole CI run | every run of the three configurations and the faults, the tests and the builds | 151 in all |
+| whole CI run | every run of the three configurations and the faults, the tests and the builds | 263 in all (151 on the first machine) |
 
 The whole-circuit benches stay above the architecture's budget of 10 CPU
-minutes for one bench at one corner; running their parts side by side is
-what keeps CI within its 30 minutes.
+minutes for one bench at one corner. Running their parts side by side kept
+CI within the architecture's 30 minutes on the first machine (23.3), but not
+on the second (38.8).
 
-Rows that are not met, and parts that are not built yet, would be listed
-with their reasons in `signoff/pending`, which the sign-off prints; it holds
-none.
+Rows that are not met, and parts that are not built yet, are listed with
+their reasons in `signoff/pending`, which `make signoff` prints before the
+reports. Every row of the specification is met; the list holds the CI run's
+CPU time and its time on a 2-core machine, both above their limits, and the
+crossing case of ota_loop at cold_ff_wcs.
 
 ## 2 Using it
 
